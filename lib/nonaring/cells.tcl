@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------------------
+# cells.tcl  Tri-state inverter and start-up NAND
+# ------------------------------------------------------------------------------
+# Both cells share one template: VSS rail with its substrate tap at the bottom,
+# NMOS, a channel, PMOS, and the VDD rail with its well tap at the top. NMOS and
+# PMOS gates are separate poly, and every net that joins the two halves crosses
+# the channel on Metal2 only, so that a block can run the inner sides of a p+
+# and an n+ guard ring through the channel.
+
+namespace eval nonaring {}
+
+# ------------------------------------------------------------------------------
+# Template
+# ------------------------------------------------------------------------------
+# Heights in grid units, from the cell's lower edge
+proc nonaring::template {wn wp} {
+    set rail [rail_height]
+    set head [expr {[rule Cnt.a] + 2 * [rule Cnt.d]}]
+    set bar_gap [expr {[rule Gat.c] + [rule Gat.b]}]
+    set metal_gap [rule M1.b]
+    set tap [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
+
+    set nmos_y [expr {$rail + $metal_gap + $head + $bar_gap}]
+    set channel_y1 [expr {$nmos_y + $wn + $bar_gap + $head}]
+    set pring_y1 [expr {$channel_y1 + $metal_gap}]
+    set pring_y2 [expr {$pring_y1 + $tap}]
+    set well_y [expr {$pring_y2 + [rule NW.f]}]
+    set nring_y1 [expr {$well_y + [rule NW.e]}]
+    set nring_y2 [expr {$nring_y1 + $tap}]
+    set channel_y2 [expr {$nring_y2 + $metal_gap}]
+    set pmos_y [expr {$channel_y2 + $head + $bar_gap}]
+    set vdd_y [expr {$pmos_y + $wp + $bar_gap + $head + $metal_gap}]
+    set top [expr {$vdd_y + ($rail + $tap) / 2 + [rule NW.e]}]
+
+    return [dict create nmos_y $nmos_y pmos_y $pmos_y vdd_y $vdd_y top $top \
+                channel [list $channel_y1 $channel_y2] well_y $well_y \
+                pring [list $pring_y1 $pring_y2] nring [list $nring_y1 $nring_y2]]
+}
+
+# Left margin from the cell edge to the first diffusion, clear of NW.c
+proc nonaring::cell_margin {} {
+    return [expr {[rule NW.c] + 8}]
+}
+
+proc nonaring::check_sizes {generator params} {
+    check_width $generator wn [dict get $params wn]
+    check_width $generator wp [dict get $params wp]
+    check_length $generator l [dict get $params l]
+    check_fingers $generator fingers [dict get $params fingers]
+    check_origin $generator $params
+}
+
+# Widened strap with Via1 at the middle of the diffusion strip
+proc nonaring::via_strap {contact diff} {
+    lassign $contact cx1 cy1 cx2 cy2
+    set extra [strap_extra]
+    paint m1 [list [expr {$cx1 - $extra}] $cy1 [expr {$cx2 + $extra}] $cy2]
+    set x [expr {($cx1 + $cx2) / 2}]
+    set y [expr {([lindex $diff 1] + [lindex $diff 3]) / 2}]
+    via1 $x $y
+    return [list $x $y]
+}
+
+# Strap from a contact column to a rail
+proc nonaring::rail_strap {contact rail} {
+    lassign $contact cx1 cy1 cx2 cy2
+    set rail_y [expr {([lindex $rail 1] + [lindex $rail 3]) / 2}]
+    paint m1 [list $cx1 [expr {min($cy1, $rail_y)}] $cx2 [expr {max($cy2, $rail_y)}]]
+}
+
+proc nonaring::pad_center {stack k} {
+    return [rect_center [dict get $stack pads $k]]
+}
+
+proc nonaring::m2_width {} {
+    return [expr {[rule V1.a] + 2 * [rule Mn.c1]}]
+}
+
+# Rails, taps and NWell over the full cell width
+proc nonaring::cell_frame {x1 x2 y0 template} {
+    set vss [tap_rail p $x1 $x2 $y0]
+    set vdd [tap_rail n $x1 $x2 [expr {$y0 + [dict get $template vdd_y]}]]
+    paint nwell [list $x1 [expr {$y0 + [dict get $template well_y]}] \
+                      $x2 [expr {$y0 + [dict get $template top]}]]
+    return [list $vss $vdd]
+}
+
+# ------------------------------------------------------------------------------
+# Tri-state inverter
+# ------------------------------------------------------------------------------
+# Input device next to the rail, enable device next to the output, on each
+# side. Fingers are mirrored, so contacts alternate between rail and output.
+proc nonaring::tristate_inverter {args} {
+    set params [options tristate_inverter {wn 0.5 wp 1.0 l 0.13 fingers 1 x 0 y 0} $args]
+    check_sizes tristate_inverter $params
+    dict with params {}
+
+    set x1 [to_grid $x]
+    set y0 [to_grid $y]
+    set template [template [to_grid $wn] [to_grid $wp]]
+    set stack_x [to_um [expr {$x1 + [cell_margin]}]]
+    set enable_pad [expr {$fingers % 2 ? "r" : "ro"}]
+
+    # Devices
+    set nmos [mos_stack -type nmos -w $wn -l [list $l $l] -fingers $fingers \
+                  -sides {n s} -pads [list l $enable_pad] \
+                  -x $stack_x -y [to_um [expr {$y0 + [dict get $template nmos_y]}]]]
+    set pmos [mos_stack -type pmos -w $wp -l [list $l $l] -fingers $fingers \
+                  -sides {s n} -pads [list l $enable_pad] \
+                  -x $stack_x -y [to_um [expr {$y0 + [dict get $template pmos_y]}]]]
+    set x2 [expr {max([lindex [dict get $nmos bbox] 2], [lindex [dict get $pmos bbox] 2]) \
+                  + [cell_margin]}]
+    lassign [cell_frame $x1 $x2 $y0 $template] vss vdd
+
+    # Rail and output straps
+    set outputs {}
+    foreach side {nmos pmos} rail [list $vss $vdd] {
+        set stack [set $side]
+        set index 0
+        foreach contact [dict get $stack contacts] {
+            if {$index % 2} {
+                dict lappend outputs $side [via_strap $contact [dict get $stack diff]]
+            } else {
+                rail_strap $contact $rail
+            }
+            incr index
+        }
+    }
+
+    # Output on Metal2
+    set width [m2_width]
+    foreach side {nmos pmos} {
+        set points [dict get $outputs $side]
+        if {[llength $points] > 1} {
+            lassign [lindex $points 0] bx by
+            wire m2 $width [list $bx $by [lindex $points end 0] $by]
+        }
+    }
+    lassign [lindex [dict get $outputs nmos] 0] yx yn
+    lassign [lindex [dict get $outputs pmos] 0] - yp
+    set output [lindex [wire m2 $width [list $yx $yn $yx $yp]] 0]
+
+    # Input on Metal2 across the channel
+    lassign [pad_center $nmos 0] ax an
+    lassign [pad_center $pmos 0] - ap
+    via1 $ax $an
+    via1 $ax $ap
+    set input [lindex [wire m2 $width [list $ax $an $ax $ap]] 0]
+
+    lassign [dict get $template channel] c1 c2
+    return [dict create bbox [list $x1 $y0 $x2 [expr {$y0 + [dict get $template top]}]] \
+                pins [dict create A [list m2 $input] EN [list m1 [dict get $nmos pads 1]] \
+                          ENB [list m1 [dict get $pmos pads 1]] Y [list m2 $output] \
+                          VDD [list m1 $vdd] VSS [list m1 $vss]] \
+                channel [list $x1 [expr {$y0 + $c1}] $x2 [expr {$y0 + $c2}]] \
+                template $template nmos $nmos pmos $pmos]
+}
+
+# ------------------------------------------------------------------------------
+# Start-up NAND
+# ------------------------------------------------------------------------------
+# NMOS in series (Y, A, B, VSS), PMOS in parallel sharing the output contact
+# (VDD, B, Y, A, VDD). The PMOS output column lines up with the NMOS output.
+proc nonaring::startup_nand {args} {
+    set params [options startup_nand {wn 0.5 wp 1.0 l 0.13 fingers 1 x 0 y 0} $args]
+    check_sizes startup_nand $params
+    if {[dict get $params fingers] != 1} {
+        param_error startup_nand fingers "= [dict get $params fingers] is not drawn; the NAND has one finger"
+    }
+    dict with params {}
+
+    set x1 [to_grid $x]
+    set y0 [to_grid $y]
+    set template [template [to_grid $wn] [to_grid $wp]]
+    set pitch [expr {[rule Cnt.a] + 2 * [rule Cnt.f] + [to_grid $l]}]
+    set left_x [expr {$x1 + 2 * [cell_margin]}]
+    set output_x [expr {$left_x + $pitch}]
+
+    # Devices
+    set pmos_y [to_um [expr {$y0 + [dict get $template pmos_y]}]]
+    set left [mos_stack -type pmos -w $wp -l [list $l] -sides s -pads lo \
+                  -x [to_um $left_x] -y $pmos_y]
+    set right [mos_stack -type pmos -w $wp -l [list $l] -sides s -pads ro \
+                   -x [to_um $output_x] -y $pmos_y]
+    set nmos [mos_stack -type nmos -w $wn -l [list $l $l] -sides {n s} -pads {ro lo} \
+                  -x [to_um $output_x] -y [to_um [expr {$y0 + [dict get $template nmos_y]}]]]
+    set x2 [expr {max([lindex [dict get $nmos bbox] 2], [lindex [dict get $right bbox] 2]) \
+                  + [cell_margin]}]
+    lassign [cell_frame $x1 $x2 $y0 $template] vss vdd
+
+    # Straps
+    rail_strap [lindex [dict get $nmos contacts] 1] $vss
+    rail_strap [lindex [dict get $left contacts] 0] $vdd
+    rail_strap [lindex [dict get $right contacts] 1] $vdd
+    lassign [via_strap [lindex [dict get $nmos contacts] 0] [dict get $nmos diff]] yx yn
+    lassign [via_strap [lindex [dict get $right contacts] 0] [dict get $right diff]] - yp
+
+    # Metal2 across the channel, jogging at its middle
+    set width [m2_width]
+    lassign [dict get $template channel] c1 c2
+    set jog [expr {$y0 + ($c1 + $c2) / 2}]
+    set output [lindex [wire m2 $width [list $yx $yn $yx $yp]] 0]
+    set pins [dict create Y [list m2 $output]]
+    foreach name {A B} lower [list [pad_center $nmos 0] [pad_center $nmos 1]] \
+            upper [list [pad_center $right 0] [pad_center $left 0]] {
+        lassign $lower lx ly
+        lassign $upper ux uy
+        via1 $lx $ly
+        via1 $ux $uy
+        set rects [wire m2 $width [list $lx $ly $lx $jog $ux $jog $ux $uy]]
+        dict set pins $name [list m2 [lindex $rects end]]
+    }
+    dict set pins VDD [list m1 $vdd]
+    dict set pins VSS [list m1 $vss]
+
+    return [dict create bbox [list $x1 $y0 $x2 [expr {$y0 + [dict get $template top]}]] \
+                pins $pins channel [list $x1 [expr {$y0 + $c1}] $x2 [expr {$y0 + $c2}]] \
+                template $template nmos $nmos pmos_left $left pmos_right $right]
+}

@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# draw.tcl  Painting, wiring and parameter helpers
+# ------------------------------------------------------------------------------
+# Coordinates inside the generators are integers in grid units of 5 nm.
+
+namespace eval nonaring {}
+
+# ------------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------------
+proc nonaring::um {value} {
+    return [format %.3fum [expr {$value * [rule_um grid]}]]
+}
+
+proc nonaring::to_grid {value} {
+    return [expr {int(round($value / [rule_um grid]))}]
+}
+
+proc nonaring::to_um {value} {
+    return [expr {double($value) * [rule_um grid]}]
+}
+
+# ------------------------------------------------------------------------------
+# Painting
+# ------------------------------------------------------------------------------
+proc nonaring::paint {layer rect} {
+    lassign $rect x1 y1 x2 y2
+    ::magic::box [um $x1] [um $y1] [um $x2] [um $y2]
+    ::magic::paint $layer
+}
+
+proc nonaring::label {text layer rect} {
+    lassign $rect x1 y1 x2 y2
+    ::magic::box [um $x1] [um $y1] [um $x2] [um $y2]
+    ::magic::label $text c $layer
+}
+
+proc nonaring::rect_center {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+proc nonaring::rect_union {a b} {
+    if {$a eq ""} { return $b }
+    if {$b eq ""} { return $a }
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                 [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+# Widening of a contact strap on each side, so that Via1 sits inside it
+proc nonaring::strap_extra {} {
+    return [expr {([rule V1.a] + 2 * [rule V1.c1] - [rule Cnt.a]) / 2}]
+}
+
+# Via1 centred on a point, with Metal1 and Metal2 enclosures all round.
+# Magic draws the via as the cut plus the Mn.c border, and cuts it back on output.
+proc nonaring::via1 {x y} {
+    set half [expr {[rule V1.a] / 2}]
+    set m1 [expr {$half + [rule V1.c1]}]
+    set m2 [expr {$half + [rule Mn.c1]}]
+    set drawn [expr {$half + [rule Mn.c]}]
+    paint m1 [list [expr {$x - $m1}] [expr {$y - $m1}] [expr {$x + $m1}] [expr {$y + $m1}]]
+    paint m2 [list [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]]
+    paint via1 [list [expr {$x - $drawn}] [expr {$y - $drawn}] [expr {$x + $drawn}] [expr {$y + $drawn}]]
+}
+
+# Manhattan wire through a list of points; returns the rectangles drawn
+proc nonaring::wire {layer width points} {
+    set half [expr {$width / 2}]
+    set rects {}
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} { break }
+        if {$x1 != $x2 && $y1 != $y2} {
+            error "nonaring: wire segment ($x1,$y1) to ($x2,$y2) is not Manhattan"
+        }
+        set rect [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                       [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+        paint $layer $rect
+        lappend rects $rect
+    }
+    return $rects
+}
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+# Options are given as -name value. Unknown names and missing values fail.
+proc nonaring::options {generator defaults arguments} {
+    set params $defaults
+    if {[llength $arguments] % 2} {
+        param_error $generator "" "options must come in -name value pairs"
+    }
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![dict exists $defaults $name]} {
+            param_error $generator $name "is not a parameter (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set params $name $value
+    }
+    return $params
+}
+
+proc nonaring::param_error {generator name message} {
+    set text "$generator: "
+    if {$name ne ""} {
+        append text "$name "
+    }
+    append text $message
+    return -code error -errorcode [list NONARING PARAM $generator $name] $text
+}
+
+proc nonaring::check_number {generator name value} {
+    if {![string is double -strict $value]} {
+        param_error $generator $name "= $value is not a number"
+    }
+}
+
+proc nonaring::check_grid {generator name value} {
+    check_number $generator $name $value
+    set units [expr {$value / [rule_um grid]}]
+    if {abs($units - round($units)) > 1e-6} {
+        param_error $generator $name "= $value um is off the [rule_um grid] um grid ([rule_section grid])"
+    }
+}
+
+proc nonaring::check_width {generator name value} {
+    check_grid $generator $name $value
+    if {$value < [rule_um Act.a] - 1e-9} {
+        param_error $generator $name "= $value um is below the minimum width [rule_um Act.a] um (Act.a)"
+    }
+}
+
+# Model range of sg13_lv_nmos and sg13_lv_pmos is 0.13 um to 10 um
+proc nonaring::check_length {generator name value} {
+    check_grid $generator $name $value
+    if {$value < [rule_um Gat.a1] - 1e-9} {
+        param_error $generator $name "= $value um is below the minimum length [rule_um Gat.a1] um (Gat.a1)"
+    }
+    if {$value > 10.0 + 1e-9} {
+        param_error $generator $name "= $value um is above the model range of 10 um"
+    }
+}
+
+proc nonaring::check_fingers {generator name value} {
+    if {![string is integer -strict $value]} {
+        param_error $generator $name "= $value is not a whole number"
+    }
+    if {$value < 1} {
+        param_error $generator $name "= $value is below 1"
+    }
+}
+
+proc nonaring::check_type {generator name value} {
+    if {$value ni {nmos pmos}} {
+        param_error $generator $name "= $value is not a known device type (nmos, pmos)"
+    }
+}
+
+proc nonaring::check_origin {generator params} {
+    foreach name {x y} {
+        check_grid $generator $name [dict get $params $name]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Cell output
+# ------------------------------------------------------------------------------
+# Labels every pin on its metal, in the order given, and makes it a port
+proc nonaring::label_pins {result order} {
+    set pins [dict get $result pins]
+    set index 1
+    foreach name $order {
+        lassign [dict get $pins $name] layer rect
+        label $name $layer $rect
+        ::magic::port make $index
+        incr index
+    }
+}
+
+# Saves the edit cell and writes its GDS; prints Magic's own DRC count
+proc nonaring::write_cell {name directory} {
+    file mkdir $directory
+    select top cell
+    drc check
+    drc catchup
+    set count [lindex [drc listall count total] 0]
+    puts "$name: Magic DRC errors $count"
+    foreach entry [drc listall why] {
+        puts "  $entry"
+    }
+    # Magic names the cell after the path it is saved to, so save from its folder
+    set here [pwd]
+    cd $directory
+    save $name
+    gds write $name
+    cd $here
+}
