@@ -172,14 +172,13 @@ proc nonaring::startup_nand {args} {
     set x1 [to_grid $x]
     set y0 [to_grid $y]
     set template [template [to_grid $wn] [to_grid $wp]]
-    set pitch [expr {[rule Cnt.a] + 2 * [rule Cnt.f] + [to_grid $l]}]
     set left_x [expr {$x1 + 2 * [cell_margin]}]
-    set output_x [expr {$left_x + $pitch}]
 
     # Devices
     set pmos_y [to_um [expr {$y0 + [dict get $template pmos_y]}]]
     set left [mos_stack -type pmos -w $wp -l [list $l] -sides s -pads lo \
                   -x [to_um $left_x] -y $pmos_y]
+    set output_x [expr {[lindex [dict get $left cuts] 1 0] - [rule Cnt.c]}]
     set right [mos_stack -type pmos -w $wp -l [list $l] -sides s -pads ro \
                    -x [to_um $output_x] -y $pmos_y]
     set nmos [mos_stack -type nmos -w $wn -l [list $l $l] -sides {n s} -pads {ro lo} \

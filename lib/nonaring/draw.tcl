@@ -54,6 +54,17 @@ proc nonaring::strap_extra {} {
     return [expr {([rule V1.a] + 2 * [rule V1.c1] - [rule Cnt.a]) / 2}]
 }
 
+# Metal1 round a short contact column, widened as a via strap and grown
+# along the column until it meets rule M1.d
+proc nonaring::min_area_metal {contact} {
+    lassign $contact x1 y1 x2 y2
+    set extra [strap_extra]
+    set width [expr {$x2 - $x1 + 2 * $extra}]
+    set height [expr {max($y2 - $y1 + 2 * [rule M1.c1], ([area_rule M1.d] + $width - 1) / $width)}]
+    set grow [expr {($height - ($y2 - $y1) + 1) / 2}]
+    return [list [expr {$x1 - $extra}] [expr {$y1 - $grow}] [expr {$x2 + $extra}] [expr {$y2 + $grow}]]
+}
+
 # Via1 centred on a point, with Metal1 and Metal2 enclosures all round.
 # Magic draws the via as the cut plus the Mn.c border, and cuts it back on output.
 proc nonaring::via1 {x y} {

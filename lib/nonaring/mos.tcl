@@ -70,9 +70,13 @@ proc nonaring::mos_stack {args} {
         set diff pdiff; set cont pdc
     }
 
-    # Narrow strips widen at the contacts
+    # Narrow strips widen at the contacts, and the widened diffusion keeps
+    # rule Gat.d from the gates
     set top [expr {$y0 + $width}]
     set contact_span [expr {$contact + 2 * $enclosure}]
+    if {$width < $contact_span} {
+        set to_gate [expr {max($to_gate, $enclosure + [rule Gat.d])}]
+    }
     if {$width >= $contact_span} {
         set cy1 [expr {$y0 + $enclosure}]
         set cy2 [expr {$top - $enclosure}]
@@ -111,6 +115,7 @@ proc nonaring::mos_stack {args} {
     # Diffusion and contact columns
     paint $diff [list $x0 $y0 $x_end $top]
     set contacts {}
+    set cuts {}
     foreach cx $columns {
         if {$width < $contact_span} {
             paint $diff [list [expr {$cx - $enclosure}] [expr {$cy1 - $enclosure}] \
@@ -118,7 +123,11 @@ proc nonaring::mos_stack {args} {
         }
         set rect [list $cx $cy1 [expr {$cx + $contact}] $cy2]
         paint $cont $rect
+        lappend cuts $rect
         set metal [list $cx [expr {$cy1 - $metal_end}] [expr {$cx + $contact}] [expr {$cy2 + $metal_end}]]
+        if {$contact * ($cy2 - $cy1 + 2 * $metal_end) < [area_rule M1.d]} {
+            set metal [min_area_metal $rect]
+        }
         paint m1 $metal
         lappend contacts $metal
     }
@@ -163,5 +172,5 @@ proc nonaring::mos_stack {args} {
     }
 
     return [dict create type $type diff [list $x0 $y0 $x_end $top] \
-                contacts $contacts gates $gates pads $pad_rects bbox $bbox]
+                contacts $contacts cuts $cuts gates $gates pads $pad_rects bbox $bbox]
 }

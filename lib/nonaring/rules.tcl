@@ -60,6 +60,12 @@ proc nonaring::rule {name} {
     return [expr {int(round([rule_um $name] / [rule_um grid]))}]
 }
 
+# Area rule in square grid units
+proc nonaring::area_rule {name} {
+    set grid [rule_um grid]
+    return [expr {int(ceil([rule_um $name] / ($grid * $grid) - 1e-6))}]
+}
+
 # Section of the rules document that gives a rule
 proc nonaring::rule_section {name} {
     variable rules

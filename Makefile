@@ -1,0 +1,32 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build, sign-off and tests for Nonaring
+# ------------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF  := signoff run signoff/tro.toml
+
+LIBRARY  := $(wildcard lib/nonaring/*.tcl)
+GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
+            build/gds/startup_nand.gds
+
+.PHONY: all build signoff test clean
+
+all: build signoff
+
+build: $(GDS)
+
+build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds &: layout/tristate_inverter.tcl $(LIBRARY)
+	$(MAGIC) layout/run.tcl $< </dev/null
+
+build/gds/startup_nand.gds: layout/startup_nand.tcl $(LIBRARY)
+	$(MAGIC) layout/run.tcl $< </dev/null
+
+signoff: build
+	$(SIGNOFF)
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------------------
+# generators.test  Generator parameter checks, pins and DRC in Magic
+# ------------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass error}
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require nonaring
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+set cell_count 0
+
+# Draws into a new empty cell and returns the generator's result
+proc draw {generator args} {
+    incr ::cell_count
+    load test_cell_$::cell_count -silent
+    return [nonaring::$generator {*}$args]
+}
+
+# Paint types of the given layers, and their node, at one grid point
+proc probe {x y layers} {
+    box [nonaring::um $x] [nonaring::um $y] [nonaring::um [expr {$x + 1}]] [nonaring::um [expr {$y + 1}]]
+    select clear
+    select area $layers
+    set types [lindex [what -list] 0]
+    set node [getnode]
+    select clear
+    return [list $types $node]
+}
+
+proc node_at {x y layers} {
+    return [lindex [probe $x $y $layers] 1]
+}
+
+proc inset_points {rect} {
+    lassign $rect x1 y1 x2 y2
+    set points {}
+    foreach x [list [expr {$x1 + 2}] [expr {($x1 + $x2) / 2}] [expr {$x2 - 3}]] {
+        foreach y [list [expr {$y1 + 2}] [expr {($y1 + $y2) / 2}] [expr {$y2 - 3}]] {
+            lappend points $x $y
+        }
+    }
+    return $points
+}
+
+# Types that carry each pin layer
+set carries(m1) m1,pc,ndc,pdc,psc,nsc,via1
+set carries(m2) m2,via1
+
+# Every point of the pin lies on its metal and on one node; returns that node
+proc pin_node {result name} {
+    lassign [dict get $result pins $name] layer rect
+    set nodes {}
+    foreach {x y} [inset_points $rect] {
+        lassign [probe $x $y $::carries($layer)] types node
+        if {$types eq ""} {
+            return "pin $name at ($x,$y) has no $layer"
+        }
+        lappend nodes $node
+    }
+    set nodes [lsort -unique $nodes]
+    if {[llength $nodes] != 1 || $nodes eq "{}"} {
+        return "pin $name lies on nodes {$nodes}"
+    }
+    return $nodes
+}
+
+# Point on a gate's poly just outside the diffusion, on the side of its bar
+proc gate_point {stack k side} {
+    lassign [lindex [dict get $stack gates $k] 0] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    if {$side eq "n"} {
+        return [list $x [expr {$y2 + 10}] poly]
+    }
+    return [list $x [expr {$y1 - 10}] poly]
+}
+
+proc contact_point {stack index} {
+    return [concat [nonaring::rect_center [lindex [dict get $stack contacts] $index]] $::carries(m1)]
+}
+
+proc drc_count {} {
+    select top cell
+    drc check
+    drc catchup
+    return [lindex [drc listall count total] 0]
+}
+
+# Error code and message of a generator call that must fail
+proc failure {generator args} {
+    incr ::cell_count
+    load test_cell_$::cell_count -silent
+    if {![catch {nonaring::$generator {*}$args} message options]} {
+        return "no error"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+foreach generator {tristate_inverter startup_nand} {
+    test $generator-wn-below "$generator rejects wn just below 0.15 um" -body {
+        failure $generator -wn 0.145
+    } -match glob -result [list [list NONARING PARAM $generator wn] "*wn = 0.145 um is below the minimum width 0.15 um (Act.a)"]
+
+    test $generator-wp-below "$generator rejects wp just below 0.15 um" -body {
+        failure $generator -wp 0.145
+    } -match glob -result [list [list NONARING PARAM $generator wp] "*below the minimum width 0.15 um*"]
+
+    test $generator-l-below "$generator rejects l just below 0.13 um" -body {
+        failure $generator -l 0.125
+    } -match glob -result [list [list NONARING PARAM $generator l] "*l = 0.125 um is below the minimum length 0.13 um (Gat.a1)"]
+
+    test $generator-l-above "$generator rejects l just above the model range" -body {
+        failure $generator -l 10.005
+    } -match glob -result [list [list NONARING PARAM $generator l] "*above the model range of 10 um"]
+
+    test $generator-off-grid "$generator rejects a width off the 5 nm grid" -body {
+        failure $generator -wn 0.502
+    } -match glob -result [list [list NONARING PARAM $generator wn] "*wn = 0.502 um is off the 0.005 um grid (3.1)"]
+
+    test $generator-origin-off-grid "$generator rejects an origin off the grid" -body {
+        failure $generator -x 0.0025
+    } -match glob -result [list [list NONARING PARAM $generator x] "*off the 0.005 um grid*"]
+
+    test $generator-fingers-zero "$generator rejects fingers below 1" -body {
+        failure $generator -fingers 0
+    } -match glob -result [list [list NONARING PARAM $generator fingers] "*fingers = 0 is below 1"]
+
+    test $generator-fingers-fraction "$generator rejects a fractional finger count" -body {
+        failure $generator -fingers 1.5
+    } -match glob -result [list [list NONARING PARAM $generator fingers] "*not a whole number"]
+
+    test $generator-garbled "$generator rejects a width that is not a number" -body {
+        failure $generator -wn 0.5u
+    } -match glob -result [list [list NONARING PARAM $generator wn] "*wn = 0.5u is not a number"]
+
+    test $generator-unknown "$generator rejects an unknown parameter" -body {
+        failure $generator -width 0.5
+    } -match glob -result [list [list NONARING PARAM $generator width] "*is not a parameter*"]
+
+    test $generator-missing-value "$generator rejects an option with no value" -body {
+        failure $generator -wn
+    } -match glob -result [list [list NONARING PARAM $generator {}] "*-name value pairs"]
+}
+
+test mos_stack-type "mos_stack rejects an unknown device type" -body {
+    failure mos_stack -type nokit
+} -match glob -result [list {NONARING PARAM mos_stack type} "*type = nokit is not a known device type (nmos, pmos)"]
+
+test mos_stack-w-below "mos_stack rejects w just below 0.15 um" -body {
+    failure mos_stack -w 0.145
+} -match glob -result [list {NONARING PARAM mos_stack w} "*below the minimum width 0.15 um (Act.a)"]
+
+test mos_stack-l-below "mos_stack rejects a gate length just below 0.13 um" -body {
+    failure mos_stack -l {0.13 0.125}
+} -match glob -result [list {NONARING PARAM mos_stack l} "*below the minimum length 0.13 um*"]
+
+test mos_stack-fingers-zero "mos_stack rejects fingers below 1" -body {
+    failure mos_stack -fingers 0
+} -match glob -result [list {NONARING PARAM mos_stack fingers} "*below 1"]
+
+test mos_stack-two-bars "mos_stack rejects two gate bars on one side" -body {
+    failure mos_stack -sides {n n}
+} -match glob -result [list {NONARING PARAM mos_stack sides} "*at most one gate bar*"]
+
+test startup_nand-fingers-two "startup_nand draws one finger only" -body {
+    failure startup_nand -fingers 2
+} -match glob -result [list {NONARING PARAM startup_nand fingers} "*one finger"]
+
+# ------------------------------------------------------------------------------
+# Pins on their nets
+# ------------------------------------------------------------------------------
+foreach fingers {1 2 3} {
+    test tristate_inverter-pins-$fingers "tri-state pins lie on the nets of their devices, $fingers finger(s)" -body {
+        set cell [draw tristate_inverter -fingers $fingers]
+        set nmos [dict get $cell nmos]
+        set pmos [dict get $cell pmos]
+        set expected [dict create \
+            A   [list [gate_point $nmos 0 n] [gate_point $pmos 0 s]] \
+            EN  [list [gate_point $nmos 1 s]] \
+            ENB [list [gate_point $pmos 1 n]] \
+            Y   [list [contact_point $nmos 1] [contact_point $pmos 1] [contact_point $nmos end] [contact_point $pmos end]] \
+            VSS [list [contact_point $nmos 0]] \
+            VDD [list [contact_point $pmos 0]]]
+        if {$fingers % 2 == 0} {
+            dict set expected Y [list [contact_point $nmos 1] [contact_point $pmos 1]]
+            dict lappend expected VSS [contact_point $nmos end]
+            dict lappend expected VDD [contact_point $pmos end]
+        }
+        set problems {}
+        set seen {}
+        dict for {name points} $expected {
+            set node [pin_node $cell $name]
+            foreach point $points {
+                set other [node_at {*}$point]
+                if {$other ne $node} {
+                    lappend problems "$name pin on $node, device terminal at ($point) on $other"
+                }
+            }
+            if {[dict exists $seen $node]} {
+                lappend problems "$name and [dict get $seen $node] share node $node"
+            }
+            dict set seen $node $name
+        }
+        set problems
+    } -result {}
+}
+
+test startup_nand-pins "NAND pins lie on the nets of their devices" -body {
+    set cell [draw startup_nand]
+    set nmos [dict get $cell nmos]
+    set left [dict get $cell pmos_left]
+    set right [dict get $cell pmos_right]
+    set expected [dict create \
+        A   [list [gate_point $nmos 0 n] [gate_point $right 0 s]] \
+        B   [list [gate_point $nmos 1 s] [gate_point $left 0 s]] \
+        Y   [list [contact_point $nmos 0] [contact_point $right 0]] \
+        VSS [list [contact_point $nmos 1]] \
+        VDD [list [contact_point $left 0] [contact_point $right 1]]]
+    set problems {}
+    set seen {}
+    dict for {name points} $expected {
+        set node [pin_node $cell $name]
+        foreach point $points {
+            set other [node_at {*}$point]
+            if {$other ne $node} {
+                lappend problems "$name pin on $node, device terminal at ($point) on $other"
+            }
+        }
+        if {[dict exists $seen $node]} {
+            lappend problems "$name and [dict get $seen $node] share node $node"
+        }
+        dict set seen $node $name
+    }
+    set problems
+} -result {}
+
+test pin-check-catches-wrong-net "a pin rectangle moved onto another net is caught" -body {
+    set cell [draw tristate_inverter]
+    dict set cell pins A [dict get $cell pins Y]
+    set node [pin_node $cell A]
+    expr {$node eq [node_at {*}[gate_point [dict get $cell nmos] 0 n]]}
+} -result 0
+
+test pin-check-catches-bare-rect "a pin rectangle off its metal is caught" -body {
+    set cell [draw tristate_inverter]
+    dict set cell pins EN [list m2 [lindex [dict get $cell pins EN] 1]]
+    pin_node $cell EN
+} -match glob -result "pin EN at * has no m2"
+
+# ------------------------------------------------------------------------------
+# Magic DRC over sizes
+# ------------------------------------------------------------------------------
+foreach {name generator options} {
+    nominal      tristate_inverter {}
+    wide         tristate_inverter {-wn 1.0 -wp 2.0 -fingers 2}
+    narrow       tristate_inverter {-wn 0.15 -wp 0.15 -fingers 3}
+    long         tristate_inverter {-l 0.5}
+    nand         startup_nand      {}
+    nand-narrow  startup_nand      {-wn 0.15 -wp 0.15 -l 0.25}
+} {
+    test drc-$name "$generator $options is clean in Magic's DRC" -body {
+        draw $generator {*}$options
+        drc_count
+    } -result 0
+}
+
+# ------------------------------------------------------------------------------
+# Guard ring channel
+# ------------------------------------------------------------------------------
+# Inner sides of a p+ and an n+ ring run through the channel of each cell
+foreach {generator options} {
+    tristate_inverter {}
+    tristate_inverter {-fingers 2}
+    startup_nand {}
+} {
+    test channel-$generator-[llength $options] "ring sides fit the channel of $generator $options" -body {
+        set cell [draw $generator {*}$options]
+        set template [dict get $cell template]
+        lassign [dict get $cell bbox] x1 - x2 -
+        set inset [nonaring::rule NW.e]
+        set contact [nonaring::rule Cnt.c]
+        foreach {side diff cont} {pring psd psc nring nsd nsc} {
+            lassign [dict get $template $side] y1 y2
+            nonaring::paint $diff [list [expr {$x1 + $inset}] $y1 [expr {$x2 - $inset}] $y2]
+            nonaring::paint $cont [list [expr {$x1 + $inset + $contact}] [expr {$y1 + $contact}] \
+                                        [expr {$x2 - $inset - $contact}] [expr {$y2 - $contact}]]
+            nonaring::paint m1 [list $x1 $y1 $x2 $y2]
+        }
+        set problems [drc_count]
+        set rings [list [node_at [expr {$x1 + 2}] [lindex [dict get $template pring] 0] m1] \
+                        [node_at [expr {$x1 + 2}] [lindex [dict get $template nring] 0] m1]]
+        foreach name [dict keys [dict get $cell pins]] {
+            if {$name in {VDD VSS}} { continue }
+            if {[pin_node $cell $name] in $rings} {
+                lappend problems "$name shorted to a ring"
+            }
+        }
+        set problems
+    } -result 0
+}
+
+cleanupTests
