@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # Makefile  Build, sign-off and tests for Nonaring
 # ------------------------------------------------------------------------------
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF  := signoff run signoff/tro.toml

@@ -1,0 +1,107 @@
+=============================
+Nonaring design review table
+=============================
+
+1 Findings of the release 1 plan review
+=======================================
+
+The plan was reviewed once before any circuit was built, in the document "Nonaring design review, release 1 plan" (findings DR-1 to DR-7). The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. A finding is marked built only where its covering test or run exists and runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - About 215 transient runs at 40 s each need 8,600 core-seconds against 7,200 on two cores in 60 minutes, before the span fault and the setup bisection are counted.
+     - high
+     - The budget is kept in simulated time from a timed extracted run at ss and Length 7, with a 40 minute design budget on two cores.
+     - A timed ``.ci/run`` on two cores (section 3).
+     - built for the cells so far; the TRO run is not timed yet
+   * - DR-2
+     - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
+     - high
+     - Every cell signed off alone has a p+ tap strip under VSS and an n+ tap strip in NWell under VDD. Every transistor group of the TRO sits inside its rings.
+     - ``signoff run`` drc and lvs of every cell; ``make check-guard`` on the clean TRO.
+     - built for tristate_inverter, tristate_inverter_x2 and startup_nand; the ring check is not built yet
+   * - DR-3
+     - Narrowing only the input PMOS of R4's D1 tri-state leaves the span near 2.1, so the fault is not caught.
+     - high
+     - The patch narrows all four devices of that tri-state to 0.15 um, and the catch is shown on the schematic at every corner first.
+     - The ``undersized_tristate`` fault entry.
+     - not built yet
+   * - DR-4
+     - The span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which falls below 2 for r above 3.25.
+     - high
+     - r is held between 1.5 and 2.5 at every corner, and the base loop is shortened by one pair if no variant reaches a span of 2.2.
+     - The sensitivity study and the span row at Sensitivity 7.
+     - not built yet
+   * - DR-5
+     - A delay cell carries four tri-state drains and four gate inputs, so the plan's frequencies are about three times too high.
+     - medium
+     - The frequency plan is taken from a simulated delay cell with its real fanout, and the path depth is chosen after it.
+     - The delay-cell bench and the path bench.
+     - not built yet; the tri-state bench already drives that load (section 2)
+   * - DR-6
+     - tt, sf and fs share supply and temperature, so a plain deck cannot pick its corner's code, and a missing measure could be skipped.
+     - high
+     - track is a Tcl command bench keyed on ``SIGNOFF_CORNER`` that exits non-zero on any missing code, frequency or run.
+     - Cases in ``tests/cases/`` for each failure and for margins in both orders.
+     - not built yet
+   * - DR-7
+     - The standby bench cannot show a loop that fails to start, and standby at the hot crossing would be held to a row specified at 27 C.
+     - medium
+     - The crossings run the startup bench at Length 0 and 7 and the track bench, and report standby at the hot crossing.
+     - ``doc/crossings.rst``.
+     - not built yet
+
+Every finding not built yet has a row in ``signoff/pending``.
+
+2 Cases from the second reading of the plan
+===========================================
+
+A second reading of the plan and the specification raised four cases, numbered here C-1 to C-4. Each held for the plan as written. The table gives the rule the project now keeps, and where the part is not built yet the case stands in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C-1
+     - A Length step from 0 to 7 with EN high can leave three edges in the 23-stage loop (spaced 14, 4 and 5 stages), so CLK runs near 450 MHz instead of 152 MHz and lies above the path.
+     - high
+     - LEN and SEN change only while EN is low, and EN stays low until the longest loop has settled. Benches step codes only with EN low.
+     - The length and sensitivity benches, once written, and the datasheet's code-change rule.
+     - not built yet (``nonaring:case:code_change_enable_low``)
+   * - C-2
+     - A code fitted at 27 C with 0.5 % margin can put a tt die above its path at -40 C or 125 C if f_tro / f_path drifts with temperature, while every track row still passes.
+     - high
+     - One code per process corner must hold at -40, 27 and 125 C and at all five supplies. It is confirmed on the extracted netlist outside CI and never refitted for a crossing.
+     - The calibration script and ``doc/crossings.rst``.
+     - not built yet (``nonaring:case:calibration_temperature``)
+   * - C-3
+     - Setup bisected for one data polarity can report f_path about 1 % high when the slower chain edge arrives with the other polarity, so track_below passes on a TRO that outruns its path.
+     - medium
+     - For each launched edge, clock-to-Q, chain delay and the setup of the polarity that arrives are added, and the larger sum is used. Setup is bisected for both polarities (60 short runs per corner).
+     - The path bench and its tests.
+     - not built yet (``nonaring:case:setup_both_polarities``)
+   * - C-4
+     - Cells drawn like standard cells share gate poly between NMOS and PMOS and join outputs on Metal1, so the inner sides of the TRO's guard rings cannot pass between them and every cell would be redrawn.
+     - high
+     - The cell template keeps NMOS and PMOS gates on separate poly and joins every shared net on Metal2 across a channel sized for one p+ and one n+ ring side (section 2).
+     - The channel tests in ``tests/generators.test``, and drc and lvs of every cell in ``signoff run``.
+     - built
+
+3 Runs
+======
+

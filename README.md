@@ -1,0 +1,58 @@
+# Nonaring
+
+Nonaring is a library of Magic Tcl layout generators for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos), and the blocks built from those generators alone. The first block is a telescopic tunable replica oscillator (TRO). Every layout is drawn from Magic paint by the project's own Tcl, every schematic is a SPICE netlist, and every bench is an ngspice deck.
+
+## 1 Cells
+
+The cells drawn so far are listed below. Each carries a substrate tap under VSS and a well tap under VDD, and each is signed off on its own.
+
+| Cell | Devices | Ports |
+|---|---|---|
+| tristate_inverter | NMOS 0.5/0.13, PMOS 1.0/0.13, input and enable device in series on each side | A, EN, ENB, Y, VDD, VSS |
+| tristate_inverter_x2 | the same, two fingers | A, EN, ENB, Y, VDD, VSS |
+| startup_nand | NMOS 0.5/0.13 in series, PMOS 1.0/0.13 in parallel | A, B, Y, VDD, VSS |
+
+NMOS and PMOS gates are separate poly, and every net that joins the two halves crosses a channel between them on Metal2 only. A block can therefore run the inner sides of a p+ and an n+ guard ring through that channel without cutting a gate or an output.
+
+## 2 Tools
+
+The project needs the tools below, all of which come with the chip machine. None is installed by the project, and none of their files is copied into it.
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | runs the generators in batch and writes GDS |
+| Netgen | LVS, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| ngspice 45 | benches, run by `signoff` with one thread |
+| IHP SG13G2 PDK under `PDK_ROOT` | Magic technology, models and rule decks |
+| `signoff` | the sign-off command installed on the machine |
+| Tcl 8.6 with tcltest, GNU make | tests and build |
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
+
+## 3 Commands
+
+Two commands do all the set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout from source into `build/` and runs `signoff run signoff/tro.toml` |
+| `make test` | runs the project's own tests and ends with `N passed, N failed` |
+
+`make build`, `make signoff` and `make clean` run the parts alone. CI runs `.ci/run`, which checks the tools, runs the tests, builds, signs off and prints `signoff/pending`.
+
+## 4 Sign-off
+
+The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which holds every row, cell, check, fault and study of the specification not yet built or met. The specification is `signoff/tro.limits.toml`, a locked copy that the project never edits.
+
+## 5 Layout
+
+| Folder | Contents |
+|---|---|
+| `lib/nonaring/` | generator package (`package require nonaring`) and `rules.tcl` |
+| `layout/` | one Magic Tcl script per cell |
+| `netlist/` | schematic netlists |
+| `bench/` | ngspice benches |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | test runner and tests, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | design review table and design documents |
