@@ -5,7 +5,7 @@ Nonaring design review table
 1 Findings of the release 1 plan review
 =======================================
 
-The plan was reviewed once before any circuit was built, in the document "Nonaring design review, release 1 plan" (findings DR-1 to DR-7). The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. A finding is marked built only where its covering test or run exists and runs in CI.
+The document "Nonaring design review, release 1 plan" records the faults found in the plan before any circuit was built (findings DR-1 to DR-7). The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. A finding is marked built only where its covering test or run exists and runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed once before any circuit was built, in the document "Nonari
      - About 215 transient runs at 40 s each need 8,600 core-seconds against 7,200 on two cores in 60 minutes, before the span fault and the setup bisection are counted.
      - high
      - The budget is kept in simulated time from a timed extracted run at ss and Length 7, with a 40 minute design budget on two cores.
-     - A timed ``.ci/run`` on two cores (section 3).
+     - A timed ``.ci/run`` on two cores (section 4).
      - built for the cells so far; the TRO run is not timed yet
    * - DR-2
      - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
@@ -46,7 +46,7 @@ The plan was reviewed once before any circuit was built, in the document "Nonari
      - medium
      - The frequency plan is taken from a simulated delay cell with its real fanout, and the path depth is chosen after it.
      - The delay-cell bench and the path bench.
-     - not built yet; the tri-state bench already drives that load (section 2)
+     - not built yet; the tri-state bench already drives that load (Nonaring cell sheet, section 3)
    * - DR-6
      - tt, sf and fs share supply and temperature, so a plain deck cannot pick its corner's code, and a missing measure could be skipped.
      - high
@@ -90,7 +90,7 @@ A second reading of the plan and the specification raised four cases, numbered h
      - The calibration script and ``doc/crossings.rst``.
      - not built yet (``nonaring:case:calibration_temperature``)
    * - C-3
-     - Setup bisected for one data polarity can report f_path about 1 % high when the slower chain edge arrives with the other polarity, so track_below passes on a TRO that outruns its path.
+     - Setup bisected for one data polarity can report f_path about 1 % high when the slower chain edge arrives with the other polarity, so track_below passes on a TRO that outruns its path. A lone sg13g2_dfrbp_1, bisected outside the project (110 ngspice runs, 10 % clock-to-Q push-out as the criterion), needed 118.0 ps for rising and 118.5 ps for falling data at tt, but 203.9 ps and 194.4 ps at ss, 1.08 V, 125 C, so the polarities differ where the margin is least.
      - medium
      - For each launched edge, clock-to-Q, chain delay and the setup of the polarity that arrives are added, and the larger sum is used. Setup is bisected for both polarities (60 short runs per corner).
      - The path bench and its tests.
@@ -98,10 +98,45 @@ A second reading of the plan and the specification raised four cases, numbered h
    * - C-4
      - Cells drawn like standard cells share gate poly between NMOS and PMOS and join outputs on Metal1, so the inner sides of the TRO's guard rings cannot pass between them and every cell would be redrawn.
      - high
-     - The cell template keeps NMOS and PMOS gates on separate poly and joins every shared net on Metal2 across a channel sized for one p+ and one n+ ring side (section 2).
+     - The cell template keeps NMOS and PMOS gates on separate poly and joins every shared net on Metal2 across a channel sized for one p+ and one n+ ring side (Nonaring cell sheet, section 1).
      - The channel tests in ``tests/generators.test``, and drc and lvs of every cell in ``signoff run``.
      - built
 
-3 Runs
+3 Findings from the project's runs
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F-1
+     - The plan gives the loop 10 nA of standby at ff, 1.32 V, 27 C. The tri-state bench shows about 500 pA through a single off 1.0 um PMOS enable device there (85 pA for the 0.5 um NMOS), and a loop of 23 cells holds up to 66 disabled tri-states, so plain tri-states can use about 30 nA. The standby row (100 nA) still has room, but the plan's share does not hold.
+     - medium
+     - The standby share is set again from the delay-cell bench, and the delay cell's idle state is chosen so that disabled tri-states leak through stacked off devices where it can.
+     - The standby bench at (0,0) and (7,7), and the delay-cell study.
+     - not built yet (``nonaring:budget:loop_standby``)
+
+4 Runs
 ======
 
+The clean CI run below was made on a fresh clone of main beside a copy of the shared folder, with ``taskset -c 0,1 env CI=true bash .ci/run``. It ran the 43 generator tests, built the three layouts, and ran ``signoff run signoff/tro.toml`` with drc, lvs, pex and the tri-state bench at five corners on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Wall time
+     - Verdict
+   * - ``.ci/run`` at commit d85858c
+     - 2
+     - 20 s (0.3 minutes)
+     - SIGNOFF OPEN, every open item in ``signoff/pending``
+
+The TRO's own benches will dominate the budget. The tri-state bench spends 7 ns of transient time at a 1 ps step for each corner, five runs in all.
