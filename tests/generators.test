@@ -82,6 +82,27 @@ proc contact_point {stack index} {
     return [concat [nonaring::rect_center [lindex [dict get $stack contacts] $index]] $::carries(m1)]
 }
 
+# Problems found when each pin is held to the device terminals it must reach,
+# and to a node of its own
+proc pin_problems {cell expected} {
+    set problems {}
+    set seen {}
+    dict for {name points} $expected {
+        set node [pin_node $cell $name]
+        foreach point $points {
+            set other [node_at {*}$point]
+            if {$other ne $node} {
+                lappend problems "$name pin on $node, device terminal at ($point) on $other"
+            }
+        }
+        if {[dict exists $seen $node]} {
+            lappend problems "$name and [dict get $seen $node] share node $node"
+        }
+        dict set seen $node $name
+    }
+    return $problems
+}
+
 proc drc_count {} {
     select top cell
     drc check
@@ -192,22 +213,7 @@ foreach fingers {1 2 3} {
             dict lappend expected VSS [contact_point $nmos end]
             dict lappend expected VDD [contact_point $pmos end]
         }
-        set problems {}
-        set seen {}
-        dict for {name points} $expected {
-            set node [pin_node $cell $name]
-            foreach point $points {
-                set other [node_at {*}$point]
-                if {$other ne $node} {
-                    lappend problems "$name pin on $node, device terminal at ($point) on $other"
-                }
-            }
-            if {[dict exists $seen $node]} {
-                lappend problems "$name and [dict get $seen $node] share node $node"
-            }
-            dict set seen $node $name
-        }
-        set problems
+        pin_problems $cell $expected
     } -result {}
 }
 
@@ -222,22 +228,7 @@ test startup_nand-pins "NAND pins lie on the nets of their devices" -body {
         Y   [list [contact_point $nmos 0] [contact_point $right 0]] \
         VSS [list [contact_point $nmos 1]] \
         VDD [list [contact_point $left 0] [contact_point $right 1]]]
-    set problems {}
-    set seen {}
-    dict for {name points} $expected {
-        set node [pin_node $cell $name]
-        foreach point $points {
-            set other [node_at {*}$point]
-            if {$other ne $node} {
-                lappend problems "$name pin on $node, device terminal at ($point) on $other"
-            }
-        }
-        if {[dict exists $seen $node]} {
-            lappend problems "$name and [dict get $seen $node] share node $node"
-        }
-        dict set seen $node $name
-    }
-    set problems
+    pin_problems $cell $expected
 } -result {}
 
 test pin-check-catches-wrong-net "a pin rectangle moved onto another net is caught" -body {

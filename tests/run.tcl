@@ -1,16 +1,25 @@
 # ------------------------------------------------------------------------------
 # run.tcl  Test runner: generator tests in Magic
 # ------------------------------------------------------------------------------
-# Runs each test file in batch Magic, reads tcltest's totals and prints one
-# closing line. A file whose totals cannot be read counts as a failure.
+# Runs each test file of a folder (default tests) in batch Magic, reads
+# tcltest's totals and prints one closing line. A file whose totals cannot be
+# read counts as a failure, and so does a skipped test.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
+set folder [expr {$argc ? [lindex $argv 0] : "tests"}]
+set files [lsort [glob -nocomplain -directory $folder *.test]]
+if {![llength $files]} {
+    puts "$folder: no test files"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
 set passed 0
 set failed 0
-foreach file [lsort [glob -directory tests *.test]] {
+foreach file $files {
     set status [catch {
         exec magic -dnull -noconsole -rcfile $rcfile layout/run.tcl $file < /dev/null 2>@1
     } output]
