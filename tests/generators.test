@@ -185,9 +185,17 @@ test mos_stack-fingers-zero "mos_stack rejects fingers below 1" -body {
     failure mos_stack -fingers 0
 } -match glob -result [list {NONARING PARAM mos_stack fingers} "*below 1"]
 
-test mos_stack-two-bars "mos_stack rejects two gate bars on one side" -body {
-    failure mos_stack -sides {n n}
-} -match glob -result [list {NONARING PARAM mos_stack sides} "*at most one gate bar*"]
+test mos_stack-shared-bar-pads "gates that share a bar must ask for one pad place" -body {
+    failure mos_stack -sides {n n} -pads {l r}
+} -match glob -result [list {NONARING PARAM mos_stack pads} "*must be the same for gates that share the n bar"]
+
+test tristate_inverter-depth "tristate_inverter draws two or three devices in series" -body {
+    failure tristate_inverter -depth 4
+} -match glob -result [list {NONARING PARAM tristate_inverter depth} "*depth = 4 is not 2 or 3 devices in series"]
+
+test tristate_inverter-l-enable-below "tristate_inverter rejects an enable length below 0.13 um" -body {
+    failure tristate_inverter -l_enable 0.125
+} -match glob -result [list {NONARING PARAM tristate_inverter l_enable} "*below the minimum length 0.13 um (Gat.a1)"]
 
 test startup_nand-fingers-two "startup_nand draws one finger only" -body {
     failure startup_nand -fingers 2
@@ -196,15 +204,20 @@ test startup_nand-fingers-two "startup_nand draws one finger only" -body {
 # ------------------------------------------------------------------------------
 # Pins on their nets
 # ------------------------------------------------------------------------------
-foreach fingers {1 2 3} {
-    test tristate_inverter-pins-$fingers "tri-state pins lie on the nets of their devices, $fingers finger(s)" -body {
-        set cell [draw tristate_inverter -fingers $fingers]
+foreach {fingers depth} {1 2 2 2 3 2 1 3 2 3} {
+    test tristate_inverter-pins-$fingers-$depth "tri-state pins lie on the nets of their devices, $fingers finger(s), $depth in series" -body {
+        set cell [draw tristate_inverter -fingers $fingers -depth $depth]
         set nmos [dict get $cell nmos]
         set pmos [dict get $cell pmos]
+        set enable [expr {$depth - 1}]
+        set inputs {}
+        for {set k 0} {$k < $enable} {incr k} {
+            lappend inputs [gate_point $nmos $k n] [gate_point $pmos $k s]
+        }
         set expected [dict create \
-            A   [list [gate_point $nmos 0 n] [gate_point $pmos 0 s]] \
-            EN  [list [gate_point $nmos 1 s]] \
-            ENB [list [gate_point $pmos 1 n]] \
+            A   $inputs \
+            EN  [list [gate_point $nmos $enable s]] \
+            ENB [list [gate_point $pmos $enable n]] \
             Y   [list [contact_point $nmos 1] [contact_point $pmos 1] [contact_point $nmos end] [contact_point $pmos end]] \
             VSS [list [contact_point $nmos 0]] \
             VDD [list [contact_point $pmos 0]]]
@@ -252,6 +265,8 @@ foreach {name generator options} {
     wide         tristate_inverter {-wn 1.0 -wp 2.0 -fingers 2}
     narrow       tristate_inverter {-wn 0.15 -wp 0.15 -fingers 3}
     long         tristate_inverter {-l 0.5}
+    stacked      tristate_inverter {-depth 3 -fingers 2}
+    stacked-long tristate_inverter {-depth 3 -l 0.26 -l_enable 0.2 -wn 0.15}
     nand         startup_nand      {}
     nand-narrow  startup_nand      {-wn 0.15 -wp 0.15 -l 0.25}
 } {

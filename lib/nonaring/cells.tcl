@@ -88,25 +88,40 @@ proc nonaring::cell_frame {x1 x2 y0 template} {
 # ------------------------------------------------------------------------------
 # Tri-state inverter
 # ------------------------------------------------------------------------------
-# Input device next to the rail, enable device next to the output, on each
-# side. Fingers are mirrored, so contacts alternate between rail and output.
+# Input device (or two in series, depth 3) next to the rail and the enable
+# device next to the output, on each side. Fingers are mirrored, so contacts
+# alternate between rail and output.
 proc nonaring::tristate_inverter {args} {
-    set params [options tristate_inverter {wn 0.5 wp 1.0 l 0.13 fingers 1 x 0 y 0} $args]
+    set params [options tristate_inverter {
+        wn 0.5 wp 1.0 l 0.13 l_enable 0.13 depth 2 fingers 1 x 0 y 0
+    } $args]
     check_sizes tristate_inverter $params
+    check_length tristate_inverter l_enable [dict get $params l_enable]
+    if {[dict get $params depth] ni {2 3}} {
+        param_error tristate_inverter depth "= [dict get $params depth] is not 2 or 3 devices in series"
+    }
     dict with params {}
+
+    # Input devices next to the rail, enable device next to the output
+    set inputs [lrepeat [expr {$depth - 1}] $l]
+    set lengths [concat $inputs [list $l_enable]]
+    set nmos_sides [concat [lrepeat [expr {$depth - 1}] n] s]
+    set pmos_sides [concat [lrepeat [expr {$depth - 1}] s] n]
 
     set x1 [to_grid $x]
     set y0 [to_grid $y]
     set template [template [to_grid $wn] [to_grid $wp]]
     set stack_x [to_um [expr {$x1 + [cell_margin]}]]
     set enable_pad [expr {$fingers % 2 ? "r" : "ro"}]
+    set pads [concat [lrepeat [expr {$depth - 1}] l] [list $enable_pad]]
+    set enable [expr {$depth - 1}]
 
     # Devices
-    set nmos [mos_stack -type nmos -w $wn -l [list $l $l] -fingers $fingers \
-                  -sides {n s} -pads [list l $enable_pad] \
+    set nmos [mos_stack -type nmos -w $wn -l $lengths -fingers $fingers \
+                  -sides $nmos_sides -pads $pads \
                   -x $stack_x -y [to_um [expr {$y0 + [dict get $template nmos_y]}]]]
-    set pmos [mos_stack -type pmos -w $wp -l [list $l $l] -fingers $fingers \
-                  -sides {s n} -pads [list l $enable_pad] \
+    set pmos [mos_stack -type pmos -w $wp -l $lengths -fingers $fingers \
+                  -sides $pmos_sides -pads $pads \
                   -x $stack_x -y [to_um [expr {$y0 + [dict get $template pmos_y]}]]]
     set x2 [expr {max([lindex [dict get $nmos bbox] 2], [lindex [dict get $pmos bbox] 2]) \
                   + [cell_margin]}]
@@ -149,8 +164,8 @@ proc nonaring::tristate_inverter {args} {
 
     lassign [dict get $template channel] c1 c2
     return [dict create bbox [list $x1 $y0 $x2 [expr {$y0 + [dict get $template top]}]] \
-                pins [dict create A [list m2 $input] EN [list m1 [dict get $nmos pads 1]] \
-                          ENB [list m1 [dict get $pmos pads 1]] Y [list m2 $output] \
+                pins [dict create A [list m2 $input] EN [list m1 [dict get $nmos pads $enable]] \
+                          ENB [list m1 [dict get $pmos pads $enable]] Y [list m2 $output] \
                           VDD [list m1 $vdd] VSS [list m1 $vss]] \
                 channel [list $x1 [expr {$y0 + $c1}] $x2 [expr {$y0 + $c2}]] \
                 template $template nmos $nmos pmos $pmos]

@@ -6,6 +6,7 @@
 # neighbouring fingers share a contact. Gate k of every finger joins a poly bar
 # on side n or s of the strip, with one poly contact and a Metal1 pad at the
 # place given in pads: l or r over the end contact, lo or ro beyond the strip.
+# Gates on the same side share its bar, so they must be one net.
 
 namespace eval nonaring {}
 
@@ -39,8 +40,16 @@ proc nonaring::mos_stack {args} {
             param_error mos_stack pads "entry $pad is not l, r, lo or ro"
         }
     }
-    if {[llength [lsearch -all $sides n]] > 1 || [llength [lsearch -all $sides s]] > 1} {
-        param_error mos_stack sides "can hold at most one gate bar on each side"
+    foreach side {n s} {
+        set bar_pads {}
+        foreach gate_side $sides pad $pads {
+            if {$gate_side eq $side} {
+                lappend bar_pads $pad
+            }
+        }
+        if {[llength [lsort -unique $bar_pads]] > 1} {
+            param_error mos_stack pads "must be the same for gates that share the $side bar"
+        }
     }
 
     # Grid values
