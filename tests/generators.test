@@ -123,7 +123,7 @@ proc failure {generator args} {
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
-foreach generator {tristate_inverter startup_nand} {
+foreach generator {tristate_inverter startup_nand inverter} {
     test $generator-wn-below "$generator rejects wn just below 0.15 um" -body {
         failure $generator -wn 0.145
     } -match glob -result [list [list NONARING PARAM $generator wn] "*wn = 0.145 um is below the minimum width 0.15 um (Act.a)"]
@@ -230,6 +230,20 @@ foreach {fingers depth} {1 2 2 2 3 2 1 3 2 3} {
     } -result {}
 }
 
+foreach fingers {1 2} {
+    test inverter-pins-$fingers "inverter pins lie on the nets of their devices, $fingers finger(s)" -body {
+        set cell [draw inverter -fingers $fingers]
+        set nmos [dict get $cell nmos]
+        set pmos [dict get $cell pmos]
+        set expected [dict create \
+            A   [list [gate_point $nmos 0 n] [gate_point $pmos 0 s]] \
+            Y   [list [contact_point $nmos 1] [contact_point $pmos 1]] \
+            VSS [list [contact_point $nmos 0]] \
+            VDD [list [contact_point $pmos 0]]]
+        pin_problems $cell $expected
+    } -result {}
+}
+
 test startup_nand-pins "NAND pins lie on the nets of their devices" -body {
     set cell [draw startup_nand]
     set nmos [dict get $cell nmos]
@@ -267,6 +281,8 @@ foreach {name generator options} {
     long         tristate_inverter {-l 0.5}
     stacked      tristate_inverter {-depth 3 -fingers 2}
     stacked-long tristate_inverter {-depth 3 -l 0.26 -l_enable 0.2 -wn 0.15}
+    inverter     inverter          {}
+    inverter-x3  inverter          {-wn 0.15 -wp 0.3 -l 0.2 -fingers 3}
     nand         startup_nand      {}
     nand-narrow  startup_nand      {-wn 0.15 -wp 0.15 -l 0.25}
 } {

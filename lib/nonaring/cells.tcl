@@ -53,9 +53,9 @@ proc nonaring::check_sizes {generator params} {
 # Widened strap with Via1 at the middle of the diffusion strip
 proc nonaring::via_strap {contact diff} {
     lassign $contact cx1 cy1 cx2 cy2
-    set extra [strap_extra]
-    paint m1 [list [expr {$cx1 - $extra}] $cy1 [expr {$cx2 + $extra}] $cy2]
     set x [expr {($cx1 + $cx2) / 2}]
+    set half [expr {[rule Cnt.a] / 2 + [strap_extra]}]
+    paint m1 [list [expr {$x - $half}] $cy1 [expr {$x + $half}] $cy2]
     set y [expr {([lindex $diff 1] + [lindex $diff 3]) / 2}]
     via1 $x $y
     return [list $x $y]
@@ -103,18 +103,38 @@ proc nonaring::tristate_inverter {args} {
     dict with params {}
 
     # Input devices next to the rail, enable device next to the output
-    set inputs [lrepeat [expr {$depth - 1}] $l]
-    set lengths [concat $inputs [list $l_enable]]
-    set nmos_sides [concat [lrepeat [expr {$depth - 1}] n] s]
-    set pmos_sides [concat [lrepeat [expr {$depth - 1}] s] n]
+    set enable_pad [expr {$fingers % 2 ? "r" : "ro"}]
+    set inputs [expr {$depth - 1}]
+    set stage [draw_stage $params \
+        [concat [lrepeat $inputs $l] [list $l_enable]] \
+        [concat [lrepeat $inputs n] s] [concat [lrepeat $inputs s] n] \
+        [concat [lrepeat $inputs l] [list $enable_pad]]]
+    dict set stage pins EN  [list m1 [dict get $stage nmos pads $inputs]]
+    dict set stage pins ENB [list m1 [dict get $stage pmos pads $inputs]]
+    return $stage
+}
 
+# ------------------------------------------------------------------------------
+# Inverter
+# ------------------------------------------------------------------------------
+proc nonaring::inverter {args} {
+    set params [options inverter {wn 0.5 wp 1.0 l 0.13 fingers 1 x 0 y 0} $args]
+    check_sizes inverter $params
+    return [draw_stage $params [list [dict get $params l]] n s l]
+}
+
+# ------------------------------------------------------------------------------
+# Inverting stage
+# ------------------------------------------------------------------------------
+# NMOS and PMOS stacks with gate 0 as the input on the channel side. Contacts
+# alternate between rail and output, and the input and output cross the
+# channel on Metal2.
+proc nonaring::draw_stage {params lengths nmos_sides pmos_sides pads} {
+    dict with params {}
     set x1 [to_grid $x]
     set y0 [to_grid $y]
     set template [template [to_grid $wn] [to_grid $wp]]
     set stack_x [to_um [expr {$x1 + [cell_margin]}]]
-    set enable_pad [expr {$fingers % 2 ? "r" : "ro"}]
-    set pads [concat [lrepeat [expr {$depth - 1}] l] [list $enable_pad]]
-    set enable [expr {$depth - 1}]
 
     # Devices
     set nmos [mos_stack -type nmos -w $wn -l $lengths -fingers $fingers \
@@ -164,8 +184,7 @@ proc nonaring::tristate_inverter {args} {
 
     lassign [dict get $template channel] c1 c2
     return [dict create bbox [list $x1 $y0 $x2 [expr {$y0 + [dict get $template top]}]] \
-                pins [dict create A [list m2 $input] EN [list m1 [dict get $nmos pads $enable]] \
-                          ENB [list m1 [dict get $pmos pads $enable]] Y [list m2 $output] \
+                pins [dict create A [list m2 $input] Y [list m2 $output] \
                           VDD [list m1 $vdd] VSS [list m1 $vss]] \
                 channel [list $x1 [expr {$y0 + $c1}] $x2 [expr {$y0 + $c2}]] \
                 template $template nmos $nmos pmos $pmos]
