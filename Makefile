@@ -10,7 +10,8 @@ SIGNOFF  := signoff run signoff/tro.toml
 
 LIBRARY  := $(wildcard lib/nonaring/*.tcl)
 GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
-            build/gds/startup_nand.gds
+            build/gds/startup_nand.gds build/gds/tristate_sensitive.gds \
+            build/gds/delay_cell.gds
 
 .PHONY: all build signoff test clean
 
@@ -22,6 +23,9 @@ build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds &: layout/tri
 	$(MAGIC) layout/run.tcl $< </dev/null
 
 build/gds/startup_nand.gds: layout/startup_nand.tcl $(LIBRARY)
+	$(MAGIC) layout/run.tcl $< </dev/null
+
+build/gds/tristate_sensitive.gds build/gds/delay_cell.gds &: layout/delay_cell.tcl $(LIBRARY)
 	$(MAGIC) layout/run.tcl $< </dev/null
 
 signoff: build

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
 # fpath.tcl  Critical-path maximum frequency from transistor-level runs
 # ------------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] chain.tcl]
+
 namespace eval fpath {
     variable home [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $home]]
-    source [file join $home chain.tcl]
 
     variable processes {tt ss ff sf fs}
 
@@ -122,7 +123,7 @@ proc fpath::depth {settings} {
     if {[dict exists $settings depth] && [dict get $settings depth] ne ""} {
         return [dict get $settings depth]
     }
-    return $chain::depth
+    return $::chain::depth
 }
 
 # ------------------------------------------------------------------------------
@@ -179,9 +180,9 @@ proc fpath::read_ports {file cells} {
 # One record per gate, from the launching flip-flop
 proc fpath::chain_gates {depth} {
     set gates {}
-    set count [llength $chain::pattern]
+    set count [llength $::chain::pattern]
     for {set k 0} {$k < $depth} {incr k} {
-        lappend gates [lindex $chain::pattern [expr {$k % $count}]]
+        lappend gates [lindex $::chain::pattern [expr {$k % $count}]]
     }
     return $gates
 }
@@ -207,8 +208,8 @@ proc fpath::arrivals {inversions} {
 }
 
 proc fpath::chain_cells {} {
-    set cells [list [lindex $chain::flop 0] [lindex $chain::load 0]]
-    foreach gate $chain::pattern {
+    set cells [list [lindex $::chain::flop 0] [lindex $::chain::load 0]]
+    foreach gate $::chain::pattern {
         lappend cells [lindex $gate 0]
     }
     return [lsort -unique $cells]
@@ -265,14 +266,20 @@ proc fpath::deck_head {title settings} {
     return $lines
 }
 
+# PWL points of linear ramps centred on the given times; levels are 0 or vdd
 proc fpath::ramp_points {edges} {
     variable ramp
     set points {}
-    foreach {time level} $edges {
-        lappend points [format %.4fn [expr {$time - $ramp / 2}]] [lindex $level 0]
-        lappend points [format %.4fn [expr {$time + $ramp / 2}]] [lindex $level 1]
+    foreach {time levels} $edges {
+        lassign $levels from to
+        lappend points [format %.4fn [expr {$time - $ramp / 2}]] [level $from]
+        lappend points [format %.4fn [expr {$time + $ramp / 2}]] [level $to]
     }
-    return $points
+    return [join $points]
+}
+
+proc fpath::level {name} {
+    return [expr {$name eq "vdd" ? "{vdd}" : $name}]
 }
 
 # Launching flip-flop, chain with loads and capturing flip-flop
@@ -289,15 +296,15 @@ proc fpath::path_deck {settings ports} {
     set stop [expr {$second_edge + $window}]
     lassign [arrivals [chain_inversions $depth]] - out_rise - out_fall
 
-    lassign $chain::flop flop clock data output reset held
+    lassign $::chain::flop flop clock data output reset held
     set lines [deck_head "Critical-path replica, $depth gates" $settings]
 
     lappend lines "vclock clk 0 pwl(0 0 [ramp_points [list \
-        $first_edge {0 {vdd}} \
-        [expr {$first_edge + $window / 2}] {{vdd} 0} \
-        $second_edge {0 {vdd}}]])"
+        $first_edge {0 vdd} \
+        [expr {$first_edge + $window / 2}] {vdd 0} \
+        $second_edge {0 vdd}]])"
     lappend lines "vdata launch_d 0 pwl(0 {vdd} [ramp_points [list \
-        [expr {$first_edge + 1.0}] {{vdd} 0}]])"
+        [expr {$first_edge + 1.0}] {vdd 0}]])"
     lappend lines ""
 
     # The launching flip-flop must start with Q low so that the first edge
@@ -316,7 +323,7 @@ proc fpath::path_deck {settings ports} {
         }
         incr k
         lappend lines [instance xgate$k $cell $ports $connections]
-        lassign $chain::load load_cell load_input load_output
+        lassign $::chain::load load_cell load_input load_output
         lappend lines [instance xload$k $load_cell $ports [list $load_input n$k $load_output load$k]]
     }
     lappend lines ""
@@ -324,8 +331,8 @@ proc fpath::path_deck {settings ports} {
     lappend lines ""
 
     set before [format %.4fn [expr {$first_edge - $ramp}]]
-    set launched [format %.4fn $second_edge]
-    set end [format %.4fn $stop]
+    set launched [format %.4fn [expr {$second_edge - $ramp}]]
+    set end [format %.4fn [expr {$stop - $ramp}]]
     lappend lines ".control"
     lappend lines "tran ${step}n ${stop}n 0 ${step}n"
     lappend lines "meas tran supply     find v(vdd) at=$before"
@@ -359,15 +366,15 @@ proc fpath::setup_deck {settings ports setups} {
     set middle [expr {[dict get $settings vdd] / 2.0}]
     set stop [expr {$test_edge + $settle}]
 
-    lassign $chain::flop flop clock data output reset held
+    lassign $::chain::flop flop clock data output reset held
     set lines [deck_head "Setup of $flop, rising and falling data" $settings]
     lappend lines "vclock clk 0 pwl(0 0 [ramp_points [list \
-        $init_edge {0 {vdd}} $clock_fall {{vdd} 0} $test_edge {0 {vdd}}]])"
+        $init_edge {0 vdd} $clock_fall {vdd 0} $test_edge {0 vdd}]])"
 
     # The first clock edge loads the old value, the second the new one
-    foreach polarity {rise fall} levels {{0 {vdd}} {{vdd} 0}} {
+    foreach polarity {rise fall} levels {{0 vdd} {vdd 0}} {
         set change [expr {$test_edge - [dict get $setups $polarity] / 1000.0}]
-        lappend lines "vdata_$polarity d_$polarity 0 pwl(0 [lindex $levels 0] [ramp_points [list $change $levels]])"
+        lappend lines "vdata_$polarity d_$polarity 0 pwl(0 [level [lindex $levels 0]] [ramp_points [list $change $levels]])"
         lappend lines [instance xflop_$polarity $flop $ports [list $clock clk $data d_$polarity $output q_$polarity $reset [tie $held]]]
     }
     lappend lines ""
@@ -390,7 +397,7 @@ proc fpath::setup_deck {settings ports setups} {
 # ngspice
 # ------------------------------------------------------------------------------
 proc fpath::spiceinit {dir} {
-    set lines {set num_threads=1}
+    set lines [list "set num_threads=1"]
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         lappend lines "osdi '[kit_path libs.tech ngspice osdi $model.osdi]'"
     }
@@ -783,7 +790,8 @@ proc fpath::run_all {settings} {
         foreach vdd $supplies {
             set condition [dict create process $process vdd $vdd temp $temp]
             set dir [file join [dict get $settings dir] [condition_name $condition]]
-            set command [list [info nameofexecutable] $script -process $process -vdd $vdd -temp $temp -dir $dir]
+            set command [list [info nameofexecutable] $script -corner $process -process $process \
+                -vdd $vdd -temp $temp -dir $dir]
             if {[dict get $settings depth] ne ""} {
                 lappend command -depth [dict get $settings depth]
             }

@@ -47,6 +47,11 @@ proc nonaring::check_sizes {generator params} {
     check_width $generator wp [dict get $params wp]
     check_length $generator l [dict get $params l]
     check_fingers $generator fingers [dict get $params fingers]
+    foreach name {frame_wn frame_wp} {
+        if {[dict exists $params $name]} {
+            check_grid $generator $name [dict get $params $name]
+        }
+    }
     check_origin $generator $params
 }
 
@@ -93,7 +98,7 @@ proc nonaring::cell_frame {x1 x2 y0 template} {
 # alternate between rail and output.
 proc nonaring::tristate_inverter {args} {
     set params [options tristate_inverter {
-        wn 0.5 wp 1.0 l 0.13 l_enable 0.13 depth 2 fingers 1 x 0 y 0
+        wn 0.5 wp 1.0 l 0.13 l_enable 0.13 depth 2 fingers 1 frame_wn 0 frame_wp 0 x 0 y 0
     } $args]
     check_sizes tristate_inverter $params
     check_length tristate_inverter l_enable [dict get $params l_enable]
@@ -118,7 +123,7 @@ proc nonaring::tristate_inverter {args} {
 # Inverter
 # ------------------------------------------------------------------------------
 proc nonaring::inverter {args} {
-    set params [options inverter {wn 0.5 wp 1.0 l 0.13 fingers 1 x 0 y 0} $args]
+    set params [options inverter {wn 0.5 wp 1.0 l 0.13 fingers 1 frame_wn 0 frame_wp 0 x 0 y 0} $args]
     check_sizes inverter $params
     return [draw_stage $params [list [dict get $params l]] n s l]
 }
@@ -128,12 +133,13 @@ proc nonaring::inverter {args} {
 # ------------------------------------------------------------------------------
 # NMOS and PMOS stacks with gate 0 as the input on the channel side. Contacts
 # alternate between rail and output, and the input and output cross the
-# channel on Metal2.
+# channel on Metal2. frame_wn and frame_wp, where larger than the device
+# widths, set the template so that the stage lines up with wider neighbours.
 proc nonaring::draw_stage {params lengths nmos_sides pmos_sides pads} {
     dict with params {}
     set x1 [to_grid $x]
     set y0 [to_grid $y]
-    set template [template [to_grid $wn] [to_grid $wp]]
+    set template [template [to_grid [expr {max($wn, $frame_wn)}]] [to_grid [expr {max($wp, $frame_wp)}]]]
     set stack_x [to_um [expr {$x1 + [cell_margin]}]]
 
     # Devices
@@ -249,4 +255,86 @@ proc nonaring::startup_nand {args} {
     return [dict create bbox [list $x1 $y0 $x2 [expr {$y0 + [dict get $template top]}]] \
                 pins $pins channel [list $x1 [expr {$y0 + $c1}] $x2 [expr {$y0 + $c2}]] \
                 template $template nmos $nmos pmos_left $left pmos_right $right]
+}
+
+# ------------------------------------------------------------------------------
+# Delay cell
+# ------------------------------------------------------------------------------
+# Inverting 2:1 multiplexer of four tri-state inverters on one output: D0
+# nominal, D0 sensitive, D1 nominal, D1 sensitive, left to right. Inputs and
+# output join on Metal3 tracks over the channel.
+# Sizes of the supply-sensitive tri-state
+proc nonaring::sensitive_variant {} {
+    return {wn 0.5 wp 1.0 l 0.13 depth 3}
+}
+
+proc nonaring::delay_cell {args} {
+    set variant [sensitive_variant]
+    set params [options delay_cell [list \
+        wn 0.5 wp 1.0 l 0.13 \
+        s_wn [dict get $variant wn] s_wp [dict get $variant wp] \
+        s_l [dict get $variant l] s_depth [dict get $variant depth] x 0 y 0] $args]
+    foreach name {wn wp s_wn s_wp} {
+        check_width delay_cell $name [dict get $params $name]
+    }
+    foreach name {l s_l} {
+        check_length delay_cell $name [dict get $params $name]
+    }
+    check_origin delay_cell $params
+    dict with params {}
+
+    set frame [list -frame_wn [expr {max($wn, $s_wn)}] -frame_wp [expr {max($wp, $s_wp)}]]
+    set nominal [concat [list -wn $wn -wp $wp -l $l] $frame]
+    set sensitive [concat [list -wn $s_wn -wp $s_wp -l $s_l -depth $s_depth] $frame]
+
+    # Tri-states side by side
+    set cursor [to_grid $x]
+    set stages {}
+    foreach name {0N 0S 1N 1S} options [list $nominal $sensitive $nominal $sensitive] {
+        set stage [tristate_inverter {*}$options -x [to_um $cursor] -y $y]
+        dict set stages $name $stage
+        set cursor [lindex [dict get $stage bbox] 2]
+    }
+
+    # Metal3 tracks over the channel
+    lassign [dict get [dict get $stages 0N] channel] - c1 - c2
+    set width [rule Mn.a]
+    set output_y [expr {$c1 + ($c2 - $c1) / 4}]
+    set input_y [expr {$c2 - ($c2 - $c1) / 4}]
+    set pins [dict create]
+    foreach input {D0 D1} pair [list {0N 0S} {1N 1S}] {
+        set xs {}
+        foreach name $pair {
+            set a [lindex [dict get $stages $name pins A] 1]
+            set ax [lindex [rect_center $a] 0]
+            via 2 $ax $input_y
+            lappend xs $ax
+        }
+        dict set pins $input [list m3 [lindex [wire m3 $width [list {*}[lrange $xs 0 0] $input_y [lindex $xs end] $input_y]] 0]]
+    }
+    set xs {}
+    dict for {name stage} $stages {
+        set yx [lindex [rect_center [lindex [dict get $stage pins Y] 1]] 0]
+        via 2 $yx $output_y
+        lappend xs $yx
+    }
+    dict set pins Y [list m3 [lindex [wire m3 $width [list [lindex $xs 0] $output_y [lindex $xs end] $output_y]] 0]]
+
+    # Enables and rails
+    dict for {name stage} $stages {
+        dict set pins EN$name  [dict get $stage pins EN]
+        dict set pins ENB$name [dict get $stage pins ENB]
+    }
+    set first [dict get $stages 0N]
+    set last [dict get $stages 1S]
+    foreach rail {VDD VSS} {
+        lassign [lindex [dict get $first pins $rail] 1] rx1 ry1
+        lassign [lindex [dict get $last pins $rail] 1] - - rx2 ry2
+        dict set pins $rail [list m1 [list $rx1 $ry1 $rx2 $ry2]]
+    }
+
+    lassign [dict get $first bbox] bx1 by1
+    lassign [dict get $last bbox] - - bx2 by2
+    return [dict create bbox [list $bx1 $by1 $bx2 $by2] pins $pins stages $stages \
+                channel [list $bx1 $c1 $bx2 $c2] template [dict get $first template]]
 }

@@ -65,16 +65,26 @@ proc nonaring::min_area_metal {contact} {
     return [list [expr {$x1 - $extra}] [expr {$y1 - $grow}] [expr {$x2 + $extra}] [expr {$y2 + $grow}]]
 }
 
-# Via1 centred on a point, with Metal1 and Metal2 enclosures all round.
-# Magic draws the via as the cut plus the Mn.c border, and cuts it back on output.
-proc nonaring::via1 {x y} {
-    set half [expr {[rule V1.a] / 2}]
-    set m1 [expr {$half + [rule V1.c1]}]
-    set m2 [expr {$half + [rule Mn.c1]}]
+# Via1 or Via2 centred on a point, with the metals above and below enclosing
+# it by the endcap rule all round. Magic draws a via as the cut plus the Mn.c
+# border, and cuts it back on output.
+proc nonaring::via {level x y} {
+    switch -- $level {
+        1 { set lower m1; set upper m2; set below [rule V1.c1] }
+        2 { set lower m2; set upper m3; set below [rule Vn.c1] }
+        default { error "nonaring: no via level $level" }
+    }
+    set half [expr {[rule Vn.a] / 2}]
     set drawn [expr {$half + [rule Mn.c]}]
-    paint m1 [list [expr {$x - $m1}] [expr {$y - $m1}] [expr {$x + $m1}] [expr {$y + $m1}]]
-    paint m2 [list [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]]
-    paint via1 [list [expr {$x - $drawn}] [expr {$y - $drawn}] [expr {$x + $drawn}] [expr {$y + $drawn}]]
+    foreach layer [list $lower $upper] enclosure [list $below [rule Mn.c1]] {
+        set size [expr {$half + $enclosure}]
+        paint $layer [list [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]]
+    }
+    paint via$level [list [expr {$x - $drawn}] [expr {$y - $drawn}] [expr {$x + $drawn}] [expr {$y + $drawn}]]
+}
+
+proc nonaring::via1 {x y} {
+    via 1 $x $y
 }
 
 # Manhattan wire through a list of points; returns the rectangles drawn

@@ -40,6 +40,10 @@ namespace eval nonaring {
         V1.b      0.22   5.19
         V1.c      0.01   5.19
         V1.c1     0.05   5.19
+        Vn.a      0.19   5.20
+        Vn.b      0.22   5.20
+        Vn.c      0.005  5.20
+        Vn.c1     0.05   5.20
         LU.b      20.0   7.2.2
     } {
         set rules($name) [list $value $section]
