@@ -11,7 +11,8 @@ SIGNOFF  := signoff run signoff/tro.toml
 LIBRARY  := $(wildcard lib/nonaring/*.tcl)
 GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
             build/gds/startup_nand.gds build/gds/tristate_sensitive.gds \
-            build/gds/delay_cell.gds
+            build/gds/delay_cell.gds build/gds/decode_inverter.gds \
+            build/gds/decode_nand.gds build/gds/delay_pair.gds
 
 .PHONY: all build signoff test clean
 
@@ -26,6 +27,9 @@ build/gds/startup_nand.gds: layout/startup_nand.tcl $(LIBRARY)
 	$(MAGIC) layout/run.tcl $< </dev/null
 
 build/gds/tristate_sensitive.gds build/gds/delay_cell.gds &: layout/delay_cell.tcl $(LIBRARY)
+	$(MAGIC) layout/run.tcl $< </dev/null
+
+build/gds/decode_inverter.gds build/gds/decode_nand.gds build/gds/delay_pair.gds &: layout/delay_pair.tcl $(LIBRARY)
 	$(MAGIC) layout/run.tcl $< </dev/null
 
 signoff: build

@@ -13,14 +13,15 @@ namespace eval nonaring {}
 # Template
 # ------------------------------------------------------------------------------
 # Heights in grid units, from the cell's lower edge
-proc nonaring::template {wn wp} {
+proc nonaring::template {wn wp {tracks 0}} {
     set rail [rail_height]
     set head [expr {[rule Cnt.a] + 2 * [rule Cnt.d]}]
     set bar_gap [expr {[rule Gat.c] + [rule Gat.b]}]
     set metal_gap [rule M1.b]
     set tap [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
+    set zone [expr {$tracks * [track_pitch]}]
 
-    set nmos_y [expr {$rail + $metal_gap + $head + $bar_gap}]
+    set nmos_y [expr {$rail + $zone + $metal_gap + $head + $bar_gap}]
     set channel_y1 [expr {$nmos_y + $wn + $bar_gap + $head}]
     set pring_y1 [expr {$channel_y1 + $metal_gap}]
     set pring_y2 [expr {$pring_y1 + $tap}]
@@ -29,12 +30,28 @@ proc nonaring::template {wn wp} {
     set nring_y2 [expr {$nring_y1 + $tap}]
     set channel_y2 [expr {$nring_y2 + $metal_gap}]
     set pmos_y [expr {$channel_y2 + $head + $bar_gap}]
-    set vdd_y [expr {$pmos_y + $wp + $bar_gap + $head + $metal_gap}]
+    set vdd_y [expr {$pmos_y + $wp + $bar_gap + $head + $metal_gap + $zone}]
     set top [expr {$vdd_y + ($rail + $tap) / 2 + [rule NW.e]}]
+
+    # Metal3 track slots between each rail and the pads beside it
+    set south {}
+    set north {}
+    for {set k 0} {$k <= $tracks} {incr k} {
+        lappend south [expr {$rail / 2 + $k * [track_pitch]}]
+        lappend north [expr {$vdd_y + $rail / 2 - $k * [track_pitch]}]
+    }
 
     return [dict create nmos_y $nmos_y pmos_y $pmos_y vdd_y $vdd_y top $top \
                 channel [list $channel_y1 $channel_y2] well_y $well_y \
-                pring [list $pring_y1 $pring_y2] nring [list $nring_y1 $nring_y2]]
+                pring [list $pring_y1 $pring_y2] nring [list $nring_y1 $nring_y2] \
+                south $south north $north]
+}
+
+# Pitch of Metal3 tracks that carry a via on Metal2 below them
+proc nonaring::track_pitch {} {
+    set via [expr {[rule Vn.a] / 2 + [rule Mn.c1]}]
+    set pitch [expr {[rule Mn.a] / 2 + [rule Mn.b] + $via}]
+    return [expr {$pitch + $pitch % 2}]
 }
 
 # Left margin from the cell edge to the first diffusion, clear of NW.c
@@ -50,6 +67,12 @@ proc nonaring::check_sizes {generator params} {
     foreach name {frame_wn frame_wp} {
         if {[dict exists $params $name]} {
             check_grid $generator $name [dict get $params $name]
+        }
+    }
+    if {[dict exists $params tracks]} {
+        set tracks [dict get $params tracks]
+        if {![string is integer -strict $tracks] || $tracks < 0} {
+            param_error $generator tracks "= $tracks is not a whole number of 0 or more"
         }
     }
     check_origin $generator $params
@@ -98,7 +121,8 @@ proc nonaring::cell_frame {x1 x2 y0 template} {
 # alternate between rail and output.
 proc nonaring::tristate_inverter {args} {
     set params [options tristate_inverter {
-        wn 0.5 wp 1.0 l 0.13 l_enable 0.13 depth 2 fingers 1 frame_wn 0 frame_wp 0 x 0 y 0
+        wn 0.5 wp 1.0 l 0.13 l_enable 0.13 depth 2 fingers 1
+        frame_wn 0 frame_wp 0 tracks 0 x 0 y 0
     } $args]
     check_sizes tristate_inverter $params
     check_length tristate_inverter l_enable [dict get $params l_enable]
@@ -123,7 +147,9 @@ proc nonaring::tristate_inverter {args} {
 # Inverter
 # ------------------------------------------------------------------------------
 proc nonaring::inverter {args} {
-    set params [options inverter {wn 0.5 wp 1.0 l 0.13 fingers 1 frame_wn 0 frame_wp 0 x 0 y 0} $args]
+    set params [options inverter {
+        wn 0.5 wp 1.0 l 0.13 fingers 1 frame_wn 0 frame_wp 0 tracks 0 x 0 y 0
+    } $args]
     check_sizes inverter $params
     return [draw_stage $params [list [dict get $params l]] n s l]
 }
@@ -139,7 +165,8 @@ proc nonaring::draw_stage {params lengths nmos_sides pmos_sides pads} {
     dict with params {}
     set x1 [to_grid $x]
     set y0 [to_grid $y]
-    set template [template [to_grid [expr {max($wn, $frame_wn)}]] [to_grid [expr {max($wp, $frame_wp)}]]]
+    set template [template [to_grid [expr {max($wn, $frame_wn)}]] \
+                      [to_grid [expr {max($wp, $frame_wp)}]] $tracks]
     set stack_x [to_um [expr {$x1 + [cell_margin]}]]
 
     # Devices
@@ -202,7 +229,9 @@ proc nonaring::draw_stage {params lengths nmos_sides pmos_sides pads} {
 # NMOS in series (Y, A, B, VSS), PMOS in parallel sharing the output contact
 # (VDD, B, Y, A, VDD). The PMOS output column lines up with the NMOS output.
 proc nonaring::startup_nand {args} {
-    set params [options startup_nand {wn 0.5 wp 1.0 l 0.13 fingers 1 x 0 y 0} $args]
+    set params [options startup_nand {
+        wn 0.5 wp 1.0 l 0.13 fingers 1 frame_wn 0 frame_wp 0 tracks 0 x 0 y 0
+    } $args]
     check_sizes startup_nand $params
     if {[dict get $params fingers] != 1} {
         param_error startup_nand fingers "= [dict get $params fingers] is not drawn; the NAND has one finger"
@@ -211,7 +240,8 @@ proc nonaring::startup_nand {args} {
 
     set x1 [to_grid $x]
     set y0 [to_grid $y]
-    set template [template [to_grid $wn] [to_grid $wp]]
+    set template [template [to_grid [expr {max($wn, $frame_wn)}]] \
+                      [to_grid [expr {max($wp, $frame_wp)}]] $tracks]
     set left_x [expr {$x1 + 2 * [cell_margin]}]
 
     # Devices
@@ -240,6 +270,7 @@ proc nonaring::startup_nand {args} {
     set jog [expr {$y0 + ($c1 + $c2) / 2}]
     set output [lindex [wire m2 $width [list $yx $yn $yx $yp]] 0]
     set pins [dict create Y [list m2 $output]]
+    set routes [dict create]
     foreach name {A B} lower [list [pad_center $nmos 0] [pad_center $nmos 1]] \
             upper [list [pad_center $right 0] [pad_center $left 0]] {
         lassign $lower lx ly
@@ -248,13 +279,14 @@ proc nonaring::startup_nand {args} {
         via1 $ux $uy
         set rects [wire m2 $width [list $lx $ly $lx $jog $ux $jog $ux $uy]]
         dict set pins $name [list m2 [lindex $rects end]]
+        dict set routes $name $rects
     }
     dict set pins VDD [list m1 $vdd]
     dict set pins VSS [list m1 $vss]
 
     return [dict create bbox [list $x1 $y0 $x2 [expr {$y0 + [dict get $template top]}]] \
                 pins $pins channel [list $x1 [expr {$y0 + $c1}] $x2 [expr {$y0 + $c2}]] \
-                template $template nmos $nmos pmos_left $left pmos_right $right]
+                routes $routes template $template nmos $nmos pmos_left $left pmos_right $right]
 }
 
 # ------------------------------------------------------------------------------
@@ -273,7 +305,7 @@ proc nonaring::delay_cell {args} {
     set params [options delay_cell [list \
         wn 0.5 wp 1.0 l 0.13 \
         s_wn [dict get $variant wn] s_wp [dict get $variant wp] \
-        s_l [dict get $variant l] s_depth [dict get $variant depth] x 0 y 0] $args]
+        s_l [dict get $variant l] s_depth [dict get $variant depth] tracks 0 x 0 y 0] $args]
     foreach name {wn wp s_wn s_wp} {
         check_width delay_cell $name [dict get $params $name]
     }
@@ -283,7 +315,7 @@ proc nonaring::delay_cell {args} {
     check_origin delay_cell $params
     dict with params {}
 
-    set frame [list -frame_wn [expr {max($wn, $s_wn)}] -frame_wp [expr {max($wp, $s_wp)}]]
+    set frame [list -frame_wn [expr {max($wn, $s_wn)}] -frame_wp [expr {max($wp, $s_wp)}] -tracks $tracks]
     set nominal [concat [list -wn $wn -wp $wp -l $l] $frame]
     set sensitive [concat [list -wn $s_wn -wp $s_wp -l $s_l -depth $s_depth] $frame]
 

@@ -23,14 +23,46 @@ proc nonaring::to_um {value} {
 # ------------------------------------------------------------------------------
 # Painting
 # ------------------------------------------------------------------------------
-proc nonaring::paint {layer rect} {
+# Drawing can be mirrored about a horizontal axis, so that a row is drawn in
+# its own upright frame and lands upside down under the row above.
+namespace eval nonaring {
+    variable mirror ""
+}
+
+proc nonaring::placed {rect} {
+    variable mirror
     lassign $rect x1 y1 x2 y2
+    if {$mirror eq ""} {
+        return $rect
+    }
+    return [list $x1 [expr {2 * $mirror - $y2}] $x2 [expr {2 * $mirror - $y1}]]
+}
+
+proc nonaring::placed_y {y} {
+    variable mirror
+    if {$mirror eq ""} {
+        return $y
+    }
+    return [expr {2 * $mirror - $y}]
+}
+
+# Runs a script with drawing mirrored about y = axis (grid units)
+proc nonaring::mirrored {axis script} {
+    variable mirror
+    set mirror $axis
+    set status [catch {uplevel 1 $script} result options]
+    set mirror ""
+    return -options $options $result
+}
+
+proc nonaring::paint {layer rect} {
+    lassign [placed $rect] x1 y1 x2 y2
     ::magic::box [um $x1] [um $y1] [um $x2] [um $y2]
     ::magic::paint $layer
 }
 
 proc nonaring::label {text layer rect} {
-    lassign $rect x1 y1 x2 y2
+    lassign [placed $rect] x1 y1 x2 y2
     ::magic::box [um $x1] [um $y1] [um $x2] [um $y2]
     ::magic::label $text c $layer
 }
@@ -65,13 +97,14 @@ proc nonaring::min_area_metal {contact} {
     return [list [expr {$x1 - $extra}] [expr {$y1 - $grow}] [expr {$x2 + $extra}] [expr {$y2 + $grow}]]
 }
 
-# Via1 or Via2 centred on a point, with the metals above and below enclosing
+# Via1, Via2 or Via3 centred on a point, with the metals above and below enclosing
 # it by the endcap rule all round. Magic draws a via as the cut plus the Mn.c
 # border, and cuts it back on output.
 proc nonaring::via {level x y} {
     switch -- $level {
         1 { set lower m1; set upper m2; set below [rule V1.c1] }
         2 { set lower m2; set upper m3; set below [rule Vn.c1] }
+        3 { set lower m3; set upper m4; set below [rule Vn.c1] }
         default { error "nonaring: no via level $level" }
     }
     set half [expr {[rule Vn.a] / 2}]
@@ -85,6 +118,41 @@ proc nonaring::via {level x y} {
 
 proc nonaring::via1 {x y} {
     via 1 $x $y
+}
+
+# Metal2 from a pin to a Metal3 track at height y, with the vias at both ends.
+# A Metal1 pad gets Via1 at its centre; a Metal2 wire is extended from its
+# nearer end. Returns the x of the via on the track.
+proc nonaring::to_track {pin y} {
+    lassign $pin layer rect
+    lassign [rect_center $rect] x cy
+    lassign $rect - y1 - y2
+    switch -- $layer {
+        m1 {
+            via 1 $x $cy
+            set from $cy
+        }
+        m2 {
+            set from [expr {abs($y - $y1) < abs($y - $y2) ? $y1 : $y2}]
+        }
+        default {
+            error "nonaring: a pin on $layer cannot reach a track"
+        }
+    }
+    if {$from != $y} {
+        wire m2 [m2_width] [list $x $from $x $y]
+    }
+    via 2 $x $y
+    return $x
+}
+
+# Metal3 track at height y through a list of x positions
+proc nonaring::track {y xs} {
+    set xs [lsort -integer $xs]
+    if {[lindex $xs 0] == [lindex $xs end]} {
+        return {}
+    }
+    return [lindex [wire m3 [rule Mn.a] [list [lindex $xs 0] $y [lindex $xs end] $y]] 0]
 }
 
 # Manhattan wire through a list of points; returns the rectangles drawn
