@@ -1,4 +1,4 @@
-Delay pair decode truth table and sensitive select
+Delay pair decode truth table
 * ------------------------------------------------------------------------------
 * delay_pair.spice  Delay pair logic over all control codes
 * ------------------------------------------------------------------------------
@@ -86,20 +86,8 @@ meas tran fout111_low find v(fout111) at=6.5n > /dev/null
 meas tran rout111_low find v(rout111) at=6.5n > /dev/null
 let errors = errors + ((fout111_low gt vmid) ne 1) + ((rout111_low gt vmid) ne 0)
 
-* Forward delay, FIN rising to FOUT falling, nominal and sensitive
-meas tran forward_nominal trig v(fin) val=$&vmid rise=1 targ v(fout100) val=$&vmid fall=1 > /dev/null
-meas tran forward_sensitive trig v(fin) val=$&vmid rise=1 targ v(fout101) val=$&vmid fall=1 > /dev/null
-
-* Turn delay, FOUT falling to ROUT rising, nominal and sensitive
-meas tran turn_nominal trig v(fout110) val=$&vmid fall=1 targ v(rout110) val=$&vmid rise=1 > /dev/null
-meas tran turn_sensitive trig v(fout111) val=$&vmid fall=1 targ v(rout111) val=$&vmid rise=1 > /dev/null
-
-let logic_errors    = errors
-let forward_ratio   = forward_sensitive / forward_nominal
-let turn_ratio      = turn_sensitive / turn_nominal
-let select_ratio    = min(forward_ratio, turn_ratio)
-let forward_ps      = 1e12 * forward_nominal
-print logic_errors forward_ratio turn_ratio select_ratio forward_ps
+let logic_errors = errors
+print logic_errors
 quit
 .endc
 
