@@ -48,7 +48,8 @@ proc inset_points {rect} {
 
 # Types that carry each pin layer
 set carries(m1) m1,pc,ndc,pdc,psc,nsc,via1
-set carries(m2) m2,via1
+set carries(m2) m2,via1,via2
+set carries(m3) m3,via2,via3
 
 # Every point of the pin lies on its metal and on one node; returns that node
 proc pin_node {result name} {
@@ -326,5 +327,83 @@ foreach {generator options} {
         set problems
     } -result 0
 }
+
+# ------------------------------------------------------------------------------
+# Delay cell and pair
+# ------------------------------------------------------------------------------
+test delay_cell-wn-below "delay_cell rejects a sensitive width below 0.15 um" -body {
+    failure delay_cell -s_wn 0.145
+} -match glob -result [list {NONARING PARAM delay_cell s_wn} "*below the minimum width 0.15 um (Act.a)"]
+
+test delay_pair-tracks "delay_pair needs five track slots for its decode" -body {
+    failure delay_pair -tracks 4
+} -match glob -result [list {NONARING PARAM delay_pair tracks} "*below the 5 the decode needs"]
+
+test delay_pair-origin "delay_pair sits on its shared rail at y = 0" -body {
+    failure delay_pair -y 1.0
+} -match glob -result [list {NONARING PARAM delay_pair y} "*must be 0*"]
+
+test mirror-placement "a mirrored rectangle lands reflected about the axis" -body {
+    nonaring::mirrored 44 {nonaring::placed {10 100 20 150}}
+} -result {10 -62 20 -12}
+
+test mirror-restored "drawing is upright again after a mirrored script fails" -body {
+    catch {nonaring::mirrored 44 {error boom}}
+    nonaring::placed {10 100 20 150}
+} -result {10 100 20 150}
+
+foreach tracks {0 5} {
+    test delay_cell-pins-$tracks "delay cell pins reach every tri-state, $tracks track slots" -body {
+        set cell [draw delay_cell -tracks $tracks]
+        set stages [dict get $cell stages]
+        set problems {}
+        foreach {pin stage_pins} {
+            D0 {0N A 0S A} D1 {1N A 1S A} Y {0N Y 0S Y 1N Y 1S Y}
+            EN0N {0N EN} ENB0N {0N ENB} EN0S {0S EN} ENB0S {0S ENB}
+            EN1N {1N EN} ENB1N {1N ENB} EN1S {1S EN} ENB1S {1S ENB}
+            VDD {0N VDD 1S VDD} VSS {0N VSS 1S VSS}
+        } {
+            set node [pin_node $cell $pin]
+            foreach {stage name} $stage_pins {
+                set other [pin_node [dict get $stages $stage] $name]
+                if {$other ne $node} {
+                    lappend problems "$pin on $node, $stage $name on $other"
+                }
+            }
+        }
+        lappend problems [drc_count]
+    } -result 0
+}
+
+test delay_pair-pins "pair pins reach their cells, and the turn joins FOUT to the return D1" -body {
+    set pair [draw delay_pair]
+    set axis [dict get $pair axis]
+    set forward [dict get $pair forward cell]
+    set return [dict get $pair return cell]
+    set problems {}
+
+    # Return cell pins as drawn, upside down
+    set flipped [dict create]
+    foreach name {D0 D1 Y} {
+        lassign [dict get $return pins $name] layer rect
+        lassign $rect x1 y1 x2 y2
+        dict set flipped $name [list $layer [list $x1 [expr {2 * $axis - $y2}] $x2 [expr {2 * $axis - $y1}]]]
+    }
+    set forward_pins [dict get $forward pins]
+    foreach {pin pins name} [list FIN $forward_pins D0 FOUT $forward_pins Y RIN $flipped D0 \
+                                  ROUT $flipped Y FOUT $flipped D1] {
+        if {[pin_node [dict create pins $pins] $name] ne [pin_node $pair $pin]} {
+            lappend problems "$pin not on the net of $name"
+        }
+    }
+    set nodes {}
+    foreach pin {FIN FOUT RIN ROUT ACT TURN SENS VDD VSS} {
+        lappend nodes [pin_node $pair $pin]
+    }
+    if {[llength [lsort -unique $nodes]] != 9} {
+        lappend problems "pins share nodes: $nodes"
+    }
+    lappend problems [drc_count]
+} -result 0
 
 cleanupTests
