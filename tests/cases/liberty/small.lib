@@ -33,6 +33,16 @@ library (small) {
           index_2 ("0.01, 0.03");
           values ("0.05, 0.15", "0.25, 0.35");
         }
+        rise_transition (delay_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("0.1, 0.2", "0.1, 0.2");
+        }
+        fall_transition (delay_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("0.1, 0.2", "0.1, 0.2");
+        }
       }
     }
   }
