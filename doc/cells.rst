@@ -46,7 +46,7 @@ The template heights for the nominal sizes (Wn 0.5 um, Wp 1.0 um) are listed bel
 2 Cells
 =======
 
-The cells signed off so far are listed below. Each is drawn by ``layout/CELL.tcl`` and described by ``netlist/CELL.spice``.
+The cells signed off so far are listed below. Each is drawn by a script in ``layout/`` and described by ``netlist/CELL.spice``. The areas are those that ``signoff run signoff/tro.toml`` reported in the run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +63,77 @@ The cells signed off so far are listed below. Each is drawn by ``layout/CELL.tcl
      - the same, two mirrored fingers sharing the rail contacts
      - A, EN, ENB, Y, VDD, VSS
      - 21.95
+   * - tristate_sensitive
+     - the supply-sensitive variant: two input devices and the enable device in series on each side, NMOS 0.5/0.13, PMOS 1.0/0.13
+     - A, EN, ENB, Y, VDD, VSS
+     - 14.89
    * - startup_nand
      - NMOS 0.5/0.13 in series (A next to Y), PMOS 1.0/0.13 in parallel
      - A, B, Y, VDD, VSS
      - 22.23
+   * - delay_cell
+     - two tristate_inverter and two tristate_sensitive on one output (D0 nominal, D0 sensitive, D1 nominal, D1 sensitive, left to right)
+     - D0, D1, Y, EN0N, ENB0N, EN0S, ENB0S, EN1N, ENB1N, EN1S, ENB1S, VDD, VSS
+     - 55.22
+   * - decode_inverter
+     - NMOS and PMOS 0.15/0.26
+     - A, Y, VDD, VSS
+     - 9.84
+   * - decode_nand
+     - NMOS and PMOS 0.15/0.26, NAND topology of startup_nand
+     - A, B, Y, VDD, VSS
+     - 21.37
+   * - delay_pair
+     - a forward and a mirrored return delay_cell, with 10 decode_inverter and 6 decode_nand gates
+     - FIN, FOUT, RIN, ROUT, ACT, TURN, SENS, VDD, VSS
+     - 765.2
 
-The tri-state inverter is enabled with EN high and ENB low. The areas are the figures of ``signoff run signoff/tro.toml`` in the CI run of section 3 of the design review table.
+The tri-state inverter is enabled with EN high and ENB low. The startup_nand accepts one finger only, because its sizing to a delay stage is set by width. The decode gates use minimum width and twice the minimum length, because they are static and their leakage counts against the standby row.
 
-3 Tri-state inverter bench
-==========================
+3 Delay cell and pair
+=====================
+
+The delay cell places its four tri-state inverters side by side on one template, and joins D0, D1 and Y on Metal3 tracks over the channel. In the pair, the forward cell F sits upright on a VSS rail that it shares with the return cell R, which is mirrored under it. Each row carries its decode gates beside its delay cell. The template of the pair adds five Metal3 track slots between each rail and the enable pads beside it, and every enable runs from its gate to its pad on one of them. The lowest slot of both rows lies over the shared VSS rail and carries SENS for both. FOUT reaches the D1 input of R on Metal4, and the two VDD rails are joined by a Metal2 strap beyond the decode.
+
+The decode is listed below. Exactly one tri-state inverter of each cell is enabled for every code, and the forward cell's D1 input is tied low, so an inactive pair holds FOUT high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Enabled tri-state
+     - Condition
+   * - F
+     - D0 nominal (FIN)
+     - ACT high, SENS low
+   * - F
+     - D0 sensitive (FIN)
+     - ACT high, SENS high
+   * - F
+     - D1 nominal (tied low)
+     - ACT low
+   * - R
+     - D0 nominal (RIN)
+     - TURN low, SENS low
+   * - R
+     - D0 sensitive (RIN)
+     - TURN low, SENS high
+   * - R
+     - D1 nominal (FOUT)
+     - TURN high, SENS low
+   * - R
+     - D1 sensitive (FOUT)
+     - TURN high, SENS high
+
+4 Benches
+=========
+
+4.1 Tri-state inverter
+----------------------
 
 ``bench/tristate_inverter.spice`` drives the tri-state inverter from a second tri-state inverter and loads its output as a delay-cell output is loaded in the loop: three disabled tri-state drains besides its own, and four tri-state inputs. The driver's output carries the same load, so that the input edge has the slew of a loop node. The delay is taken from 50 % of the input to 50 % of the output. The disabled leakage is read from an operating point, with Y held at VDD and A high (off NMOS enable device) and with Y held at 0 and A low (off PMOS enable device).
 
-The figures below are from the extracted layout, in the same ``signoff run`` at the five corners of the specification.
+The figures below are from the extracted layout, in ``signoff run`` at the five corners of the specification (the run of section 5 of the design review table).
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +160,83 @@ The figures below are from the extracted layout, in the same ``signoff run`` at 
 The project's own rows in ``signoff/tro.toml`` hold the larger delay to 380 ps and the larger leakage to 600 pA at every corner. The delay limit leaves 25 % over the worst schematic figure (303.8 ps at ss) for wiring, and the extracted figure is about 10 % above the schematic. At tt the edge delays were also taken from a five-stage ring of the same stage and load, run apart from the project (177.2 ps rise and 188.0 ps fall against 180.9 ps and 187.5 ps from the bench on the schematic), so the bench is not off by a swapped edge or a factor of two.
 
 Note that ss at 125 C is not the leakiest condition. A single off PMOS enable device leaks about 500 pA at ff, 1.32 V and 27 C, which is no sign-off corner of the cell bench. That figure is what sets the loop's standby share in the design review table (finding F-1).
+
+4.2 Delay cell ring
+-------------------
+
+``bench/delay_ring.spice`` runs two rings of five delay cells, one through the nominal D0 tri-states and one through the sensitive ones. Each ring node also drives the D1 inputs of a return cell, so that it carries the loop's fanout of four tri-state drains and four tri-state inputs. Each ring is held for 1 ns with its first cell on D1 and then closed, and its frequency is taken over two periods from the second rising edge of node 1. The nominal cell delay is half a period over five, and the current is the supply's average over those periods.
+
+The figures below are from the extracted layout in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal ring (MHz)
+     - Sensitive ring (MHz)
+     - Delay ratio r
+     - Nominal cell delay (ps)
+     - Nominal ring current (uA)
+   * - tt, 1.20 V, 27 C
+     - 447.6
+     - 271.7
+     - 1.648
+     - 223.4
+     - 61.3
+   * - ss, 1.08 V, 125 C
+     - 272.3
+     - 166.0
+     - 1.640
+     - 367.3
+     - 33.3
+   * - ff, 1.32 V, -40 C
+     - 696.8
+     - 419.5
+     - 1.661
+     - 143.5
+     - 107.4
+   * - sf, 1.20 V, 27 C
+     - 453.9
+     - 277.0
+     - 1.638
+     - 220.3
+     - 62.3
+   * - fs, 1.20 V, 27 C
+     - 441.1
+     - 266.7
+     - 1.654
+     - 226.7
+     - 60.3
+
+The project's row ``delay_ratio`` holds r between 1.5 and 2.5 at every corner (design review DR-4). With the NAND counted as 1.5 cell delays, the span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which is 2.215 at the largest r above (ff), so the bound of 2.2 holds by a small margin. At tt the loop would run near 1 / (2 x 9.5 x 223.4 ps) = 236 MHz at Length 0 and 1 / (2 x 23.5 x 223.4 ps) = 95 MHz at Length 7, before the wiring between pairs is added.
+
+A nine-cell ring of the same cells, run once on the schematic at ss with ``signoff sim signoff/tro.toml ring --schematic --corner ss`` before the ring was cut to five cells, gave r = 1.6595 and 333.4 ps per nominal cell against 1.6586 and 332.0 ps from the five-cell ring, so the figures do not depend on the ring length. That nine-cell run took 121 s for 60 ns, and the five-cell bench takes about 10 s for 30 ns on one core (0.3 s a simulated nanosecond on the schematic).
+
+4.3 Delay pair
+--------------
+
+``bench/delay_pair.spice`` runs eight pairs, one for each level of ACT, TURN and SENS, with FIN and RIN at opposite levels, and counts the output levels of both cells that differ from the truth table of section 3 (row ``pair_logic``, at most 0). A cell that drove from both inputs, or from none, would sit away from the expected rail and be counted. ``bench/delay_pair_select.spice`` measures the forward delay (FIN to FOUT) and the turn delay (FOUT to ROUT) with SENS low and high, and the row ``pair_select`` holds the smaller ratio above 1.3, so that SENS is seen to move both cells onto their sensitive tri-states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Truth-table errors
+     - Smaller select ratio
+   * - tt, 1.20 V, 27 C
+     - 0
+     - 1.491
+   * - ss, 1.08 V, 125 C
+     - 0
+     - 1.493
+   * - ff, 1.32 V, -40 C
+     - 0
+     - 1.505
+   * - sf, 1.20 V, 27 C
+     - 0
+     - 1.484
+   * - fs, 1.20 V, 27 C
+     - 0
+     - 1.495
+
+The fault ``decode_swapped`` (``tests/faults/decode_swapped.patch``) feeds SENS in place of its complement to one forward decode NAND, in layout and schematic alike, so that LVS still matches. The forward cell is then left undriven with ACT high and SENS low. On a patched copy, ``signoff sim signoff/tro.toml pair --corner tt`` counted three errors, and the faults check of ``signoff run`` passes, which means that the row failed on its copy.
