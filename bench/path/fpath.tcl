@@ -20,21 +20,23 @@ namespace eval fpath {
     variable supplies {1.08 1.14 1.20 1.26 1.32}
     variable parallel 2
 
-    # Path transient, times in ns. The window must hold clock-to-Q and the
-    # whole chain at ss, 1.08 V, 125 C.
-    variable ramp       0.05
-    variable step       0.002
-    variable first_edge 0.2
-    variable window     14.0
+    # Path transient, times in ns. Each launched edge gets a window of
+    # window_base plus window_gate per gate, which holds clock-to-Q and the
+    # whole chain at ss, 1.08 V, 125 C (about 0.15 ns a gate) with room to settle.
+    variable ramp        0.05
+    variable step        0.005
+    variable first_edge  0.2
+    variable window_base 1.0
+    variable window_gate 0.2
 
-    # Setup bench, times in ps
+    # Setup bench, bracket and reference setup in ps, other times in ns
     variable bracket     {0 400}
     variable steps       6
     variable reference   900
     variable push_out    1.10
     variable setup_step  0.001
     variable init_edge   0.2
-    variable clock_fall  0.7
+    variable clock_fall  0.6
     variable test_edge   1.7
     variable settle      0.8
 
@@ -124,6 +126,12 @@ proc fpath::depth {settings} {
         return [dict get $settings depth]
     }
     return $::chain::depth
+}
+
+proc fpath::window {depth} {
+    variable window_base
+    variable window_gate
+    return [expr {$window_base + $window_gate * $depth}]
 }
 
 # ------------------------------------------------------------------------------
@@ -267,13 +275,15 @@ proc fpath::deck_head {title settings} {
 }
 
 # PWL points of linear ramps centred on the given times; levels are 0 or vdd
-proc fpath::ramp_points {edges} {
-    variable ramp
+proc fpath::ramp_points {edges {ramp ""}} {
+    if {$ramp eq ""} {
+        set ramp $fpath::ramp
+    }
     set points {}
     foreach {time levels} $edges {
         lassign $levels from to
-        lappend points [format %.4fn [expr {$time - $ramp / 2}]] [level $from]
-        lappend points [format %.4fn [expr {$time + $ramp / 2}]] [level $to]
+        lappend points [format %.5fn [expr {$time - $ramp / 2}]] [level $from]
+        lappend points [format %.5fn [expr {$time + $ramp / 2}]] [level $to]
     }
     return [join $points]
 }
@@ -287,9 +297,9 @@ proc fpath::path_deck {settings ports} {
     variable ramp
     variable step
     variable first_edge
-    variable window
 
     set depth [depth $settings]
+    set window [window $depth]
     set vdd [dict get $settings vdd]
     set middle [expr {$vdd / 2.0}]
     set second_edge [expr {$first_edge + $window}]
@@ -330,22 +340,44 @@ proc fpath::path_deck {settings ports} {
     lappend lines [instance xcapture $flop $ports [list $clock clk $data n$depth $output capture_q $reset [tie $held]]]
     lappend lines ""
 
-    set before [format %.4fn [expr {$first_edge - $ramp}]]
+    set before   [format %.4fn [expr {$first_edge - $ramp}]]
     set launched [format %.4fn [expr {$second_edge - $ramp}]]
-    set end [format %.4fn [expr {$stop - $ramp}]]
+    set end      [format %.4fn [expr {$stop - $ramp}]]
+    set out      n$depth
     lappend lines ".control"
     lappend lines "tran ${step}n ${stop}n 0 ${step}n"
-    lappend lines "meas tran supply     find v(vdd) at=$before"
-    lappend lines "meas tran q_start    find v(n0) at=$before"
-    lappend lines "meas tran q_launched find v(n0) at=$launched"
-    lappend lines "meas tran q_end      find v(n0) at=$end"
-    lappend lines "meas tran out_start  find v(n$depth) at=$before"
-    lappend lines "meas tran out_launched find v(n$depth) at=$launched"
-    lappend lines "meas tran out_end    find v(n$depth) at=$end"
-    lappend lines "meas tran tcq_rise   trig v(clk) val=$middle rise=1 targ v(n0) val=$middle rise=1"
-    lappend lines "meas tran tcq_fall   trig v(clk) val=$middle rise=2 targ v(n0) val=$middle fall=1"
-    lappend lines "meas tran chain_rise trig v(n0) val=$middle rise=1 targ v(n$depth) val=$middle $out_rise=1"
-    lappend lines "meas tran chain_fall trig v(n0) val=$middle fall=1 targ v(n$depth) val=$middle $out_fall=1"
+
+    # levels before each launched edge and at the end
+    foreach {name node time} [list \
+            supply       vdd  $before \
+            q_start      n0   $before \
+            q_launched   n0   $launched \
+            q_end        n0   $end \
+            out_start    $out $before \
+            out_launched $out $launched \
+            out_end      $out $end] {
+        lappend lines [format "meas tran %-12s find v(%s) at=%s" $name $node $time]
+    }
+
+    # clock-to-Q and chain delays, 50 % to 50 %
+    foreach {name from from_edge to to_edge} [list \
+            tcq_rise   clk rise=1 n0   rise=1 \
+            tcq_fall   clk rise=2 n0   fall=1 \
+            chain_rise n0  rise=1 $out $out_rise=1 \
+            chain_fall n0  fall=1 $out $out_fall=1] {
+        lappend lines [format "meas tran %-12s trig v(%s) val=%s %s targ v(%s) val=%s %s" \
+            $name $from $middle $from_edge $to $middle $to_edge]
+    }
+
+    # chain output edges, 20 % to 80 %
+    set low  [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    lappend lines [format "meas tran %-12s trig v(%s) val=%s rise=1 targ v(%s) val=%s rise=1" \
+        slew_rise $out $low $out $high]
+    lappend lines [format "meas tran %-12s trig v(%s) val=%s fall=1 targ v(%s) val=%s fall=1" \
+        slew_fall $out $high $out $low]
+
+    # per-gate crossings
     for {set k 1} {$k <= $depth} {incr k} {
         lappend lines "meas tran edge_rise$k when v(n$k)=$middle cross=1"
         lappend lines "meas tran edge_fall$k when v(n$k)=$middle cross=2"
@@ -354,9 +386,9 @@ proc fpath::path_deck {settings ports} {
     return [join $lines \n]\n
 }
 
-# Lone flip-flops for rising and falling data, one setup time each in ps
-proc fpath::setup_deck {settings ports setups} {
-    variable ramp
+# Lone flip-flops for rising and falling data, with one setup time and one
+# data slew (20 % to 80 %) each, in ps
+proc fpath::setup_deck {settings ports setups slews} {
     variable init_edge
     variable clock_fall
     variable test_edge
@@ -374,7 +406,9 @@ proc fpath::setup_deck {settings ports setups} {
     # The first clock edge loads the old value, the second the new one
     foreach polarity {rise fall} levels {{0 vdd} {vdd 0}} {
         set change [expr {$test_edge - [dict get $setups $polarity] / 1000.0}]
-        lappend lines "vdata_$polarity d_$polarity 0 pwl(0 [level [lindex $levels 0]] [ramp_points [list $change $levels]])"
+        # A linear ramp spends 60 % of its length between 20 % and 80 %
+        set ramp [expr {[dict get $slews $polarity] / 0.6 / 1000.0}]
+        lappend lines "vdata_$polarity d_$polarity 0 pwl(0 [level [lindex $levels 0]] [ramp_points [list $change $levels] $ramp])"
         lappend lines [instance xflop_$polarity $flop $ports [list $clock clk $data d_$polarity $output q_$polarity $reset [tie $held]]]
     }
     lappend lines ""
@@ -450,22 +484,24 @@ proc fpath::simulate {settings name deck stop} {
             unset ::env(SPICE_USERINIT_DIR)
         }
     }
-    set channel [open [file join $dir $name.log] w]
+    set log [file join $dir $name.log]
+    set channel [open $log w]
     puts $channel $output
     close $channel
 
     incr runs
     set simulated [expr {$simulated + $stop}]
+    set errors [log_errors $output]
     if {$status} {
         set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice failed on $file with exit status [lindex $code 2]; see $name.log"
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "ngspice could not run on $file: [lindex [split $output \n] 0]"
         }
-        error "ngspice could not run on $file: [lindex [split $output \n] 0]"
+        set cause [expr {[llength $errors] ? ": [lindex $errors 0]" : ""}]
+        error "ngspice failed with exit status [lindex $code 2] on $file$cause (log $log)"
     }
-    set errors [log_errors $output]
     if {[llength $errors]} {
-        error "ngspice reported an error on $file: [lindex $errors 0]"
+        error "ngspice reported an error on $file: [lindex $errors 0] (log $log)"
     }
     return $output
 }
@@ -485,17 +521,19 @@ proc fpath::measures {text names} {
             }
             continue
         }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S*)} $line - name value]} {
+        if {![regexp {^\s*(\w+)\s*=} $line - name] || [string tolower $name] ni $names} {
             continue
         }
         set name [string tolower $name]
-        if {$name ni $names} {
-            continue
-        }
         if {[dict exists $found $name]} {
             error "measure $name printed twice by ngspice: '[string trim $line]'"
         }
-        if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf}} {
+
+        # A message on stderr can land inside a printed number, so the whole
+        # line must have the form of a measure result.
+        set number {[-+]?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+        set form "^\\s*\\w+\\s*=\\s*($number)(?:\\s+targ=\\s*$number\\s+trig=\\s*$number)?\\s*\$"
+        if {![regexp $form $line - value]} {
             error "cannot parse ngspice line '[string trim $line]'"
         }
         dict set found $name $value
@@ -542,7 +580,7 @@ proc fpath::check_supply {values vdd what} {
 # ------------------------------------------------------------------------------
 proc fpath::path_names {depth} {
     set names {supply q_start q_launched q_end out_start out_launched out_end
-               tcq_rise tcq_fall chain_rise chain_fall}
+               tcq_rise tcq_fall chain_rise chain_fall slew_rise slew_fall}
     for {set k 1} {$k <= $depth} {incr k} {
         lappend names edge_rise$k edge_fall$k
     }
@@ -568,7 +606,7 @@ proc fpath::path_parts {text vdd depth} {
     }
 
     set parts [dict create]
-    foreach name {tcq_rise tcq_fall chain_rise chain_fall} {
+    foreach name {tcq_rise tcq_fall chain_rise chain_fall slew_rise slew_fall} {
         set delay [expr {1e12 * [dict get $values $name]}]
         if {$delay <= 0} {
             error "path run: $name is $delay ps"
@@ -576,7 +614,7 @@ proc fpath::path_parts {text vdd depth} {
         dict set parts ${name}_ps $delay
     }
 
-    # per-gate edge times, for the hand check
+    # per-gate crossing times
     set edges {}
     for {set k 1} {$k <= $depth} {incr k} {
         lappend edges [expr {1e12 * [dict get $values edge_rise$k]}] [expr {1e12 * [dict get $values edge_fall$k]}]
@@ -624,7 +662,8 @@ proc fpath::setup_passes {values polarity reference vdd} {
     set high [expr {0.9 * $vdd}]
     set low [expr {0.1 * $vdd}]
     if {($polarity eq "rise" && $start >= $low) || ($polarity eq "fall" && $start <= $high)} {
-        error "Q of the $polarity flip-flop is $start V at the clock edge, so the old value was not loaded"
+        set data [expr {$polarity eq "rise" ? "rising" : "falling"}]
+        error "Q of the flip-flop for $data data is $start V at the clock edge, so the old value was not loaded"
     }
 
     if {$tcq eq "failed" || $tcq <= 0} {
@@ -685,7 +724,7 @@ proc fpath::bisect {brackets steps trial} {
     return $result
 }
 
-proc fpath::setup_times {settings ports} {
+proc fpath::setup_times {settings ports slews} {
     variable reference
     variable bracket
     variable steps
@@ -695,14 +734,14 @@ proc fpath::setup_times {settings ports} {
 
     set vdd [dict get $settings vdd]
     set stop [expr {$test_edge + $settle}]
-    set deck [setup_deck $settings $ports [dict create rise $reference fall $reference]]
+    set deck [setup_deck $settings $ports [dict create rise $reference fall $reference] $slews]
     set tcq_reference [setup_reference [simulate $settings setup_reference $deck $stop] $vdd]
 
-    set trial [list apply {{settings ports tcq_reference stop setups} {
+    set trial [list apply {{settings ports slews tcq_reference stop setups} {
         variable trial_count
         incr trial_count
         set vdd [dict get $settings vdd]
-        set deck [setup_deck $settings $ports $setups]
+        set deck [setup_deck $settings $ports $setups $slews]
         set text [simulate $settings setup_step$trial_count $deck $stop]
         set values [measures $text [setup_names]]
         check_supply $values $vdd "setup step $trial_count"
@@ -711,7 +750,7 @@ proc fpath::setup_times {settings ports} {
             dict set passed $polarity [setup_passes $values $polarity [dict get $tcq_reference $polarity] $vdd]
         }
         return $passed
-    } ::fpath} $settings $ports $tcq_reference $stop]
+    } ::fpath} $settings $ports $slews $tcq_reference $stop]
     return [bisect [dict create rise $bracket fall $bracket] $steps $trial]
 }
 
@@ -740,16 +779,16 @@ proc fpath::run_condition {settings} {
     variable runs
     variable simulated
     variable first_edge
-    variable window
     set runs 0
     set simulated 0.0
 
     set depth [depth $settings]
     set ports [read_ports [stdcell_netlist] [chain_cells]]
-    set stop [expr {$first_edge + 2 * $window}]
+    set stop [expr {$first_edge + 2 * [window $depth]}]
     set text [simulate $settings path [path_deck $settings $ports] $stop]
     set parts [path_parts $text [dict get $settings vdd] $depth]
-    set setups [setup_times $settings $ports]
+    set slews [dict create rise [dict get $parts slew_rise_ps] fall [dict get $parts slew_fall_ps]]
+    set setups [setup_times $settings $ports $slews]
 
     set result [combine $parts $setups [chain_inversions $depth]]
     dict set result ngspice_runs $runs
@@ -763,7 +802,7 @@ proc fpath::report {settings result} {
         [dict get $settings corner] [dict get $settings process] [dict get $settings vdd] \
         [dict get $settings temp] $depth [chain_inversions $depth]]
     foreach name {tcq_rise_ps chain_rise_ps launch_rise_ps tcq_fall_ps chain_fall_ps launch_fall_ps
-                  setup_rise_ps setup_fall_ps period_ps f_path_mhz} {
+                  slew_rise_ps slew_fall_ps setup_rise_ps setup_fall_ps period_ps f_path_mhz} {
         puts [format "%-15s = %.2f" $name [dict get $result $name]]
     }
     puts [format "%-15s = %d" ngspice_runs [dict get $result ngspice_runs]]
@@ -820,23 +859,23 @@ proc fpath::run_all {settings} {
         error [join $failures \n]
     }
 
-    puts [format "%-7s %6s %6s %9s %8s %8s %9s %9s %8s %8s %9s %9s" corner vdd_v temp_c f_path_mhz \
-        tcq_r_ps tcq_f_ps chain_r_ps chain_f_ps setup_r setup_f period_ps sim_ns]
+    puts [format "%-7s %6s %6s %9s %8s %8s %9s %9s %7s %7s %8s %8s %9s %7s" corner vdd_v temp_c f_path_mhz \
+        tcq_r_ps tcq_f_ps chain_r_ps chain_f_ps slew_r slew_f setup_r setup_f period_ps sim_ns]
     set runs 0
     set simulated 0.0
     foreach key $order {
         lassign $key process vdd temp
         set found [figures [dict get $outputs $key]]
-        foreach name {f_path_mhz tcq_rise_ps tcq_fall_ps chain_rise_ps chain_fall_ps setup_rise_ps
-                      setup_fall_ps period_ps ngspice_runs simulated_ns} {
+        foreach name {f_path_mhz tcq_rise_ps tcq_fall_ps chain_rise_ps chain_fall_ps slew_rise_ps
+                      slew_fall_ps setup_rise_ps setup_fall_ps period_ps ngspice_runs simulated_ns} {
             if {![dict exists $found $name]} {
                 error "$key: figure $name missing from the output"
             }
         }
         dict with found {
-            puts [format "%-7s %6.2f %6d %9.2f %8.1f %8.1f %9.1f %9.1f %8.2f %8.2f %9.1f %9.1f" \
+            puts [format "%-7s %6.2f %6d %9.2f %8.1f %8.1f %9.1f %9.1f %7.1f %7.1f %8.2f %8.2f %9.1f %7.1f" \
                 $process $vdd $temp $f_path_mhz $tcq_rise_ps $tcq_fall_ps $chain_rise_ps $chain_fall_ps \
-                $setup_rise_ps $setup_fall_ps $period_ps $simulated_ns]
+                $slew_rise_ps $slew_fall_ps $setup_rise_ps $setup_fall_ps $period_ps $simulated_ns]
             incr runs $ngspice_runs
             set simulated [expr {$simulated + $simulated_ns}]
         }
