@@ -87,7 +87,9 @@ The depth was chosen from the estimate of the tri-state inverter bench (Nonaring
    * - 60
      - 159.92
 
-A depth of 59 gates was chosen. Depths 58 and 59 lie about equally far from the middle (0.7 % above and 0.8 % below), and the deeper path was kept. By the same estimate, a path at 250 MHz would sit at the top of the Length range, next to Length 0, and leave almost no codes to calibrate the TRO below it (design review finding DR-5). The depth is the single variable ``depth`` in ``bench/path/chain.tcl``, and must be chosen again from the delay-cell bench once its frequencies are known.
+A depth of 59 gates was chosen. Depths 58 and 59 lie about equally far from the middle (0.7 % above and 0.8 % below), and the deeper path was kept. By the same estimate, a path at 250 MHz would sit at the top of the Length range, next to Length 0, and leave almost no codes to calibrate the TRO below it (design review finding DR-5). The depth is the single variable ``depth`` in ``bench/path/chain.tcl``.
+
+The delay-cell ring has since been run (Nonaring cell sheet, section 4.2). Its extracted nominal cell delay of 223.4 ps at tt puts the middle of the Length range near 150 MHz, which a depth of 64 would meet (149.84 MHz, and 146.86 MHz at 65, from ``tclsh bench/path/fpath.tcl -process tt -vdd 1.2 -temp 27 -depth 64``). The schematic loop of the code-step study (design review case C-1) ran at 123.6 MHz at Length 7 against 95 MHz from the ring, because a return cell drives half the fanout of a forward cell, which the ring does not model. The two estimates bracket the present depth, so 59 gates are kept until the extracted TRO has been simulated at Length 0 and 7.
 
 4 Figures
 =========
