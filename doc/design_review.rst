@@ -28,7 +28,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - Every cell signed off alone has a p+ tap strip under VSS and an n+ tap strip in NWell under VDD. Every transistor group of the TRO sits inside its rings.
      - ``signoff run`` drc and lvs of every cell; ``make check-guard`` on the clean TRO.
-     - built for tristate_inverter, tristate_inverter_x2 and startup_nand; the ring check is not built yet
+     - built for the eight cells signed off so far; the ring check is not built yet
    * - DR-3
      - Narrowing only the input PMOS of R4's D1 tri-state leaves the span near 2.1, so the fault is not caught.
      - high
@@ -39,14 +39,14 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - The span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which falls below 2 for r above 3.25.
      - high
      - r is held between 1.5 and 2.5 at every corner, and the base loop is shortened by one pair if no variant reaches a span of 2.2.
-     - The sensitivity study and the span row at Sensitivity 7.
-     - not built yet
+     - The sensitivity study, the project's ``delay_ratio`` row on the extracted delay-cell ring at every corner, and the span row at Sensitivity 7.
+     - built in part: ``delay_ratio`` holds r between 1.64 and 1.66 (Nonaring cell sheet, section 4.2); the span row waits for the TRO
    * - DR-5
      - A delay cell carries four tri-state drains and four gate inputs, so the plan's frequencies are about three times too high.
      - medium
      - The frequency plan is taken from a simulated delay cell with its real fanout, and the path depth is chosen after it.
-     - The delay-cell bench and the path bench.
-     - not built yet; the tri-state bench already drives that load (Nonaring cell sheet, section 3)
+     - The delay-cell ring bench and the path bench.
+     - built: the ring gives 223.4 ps a cell at tt (Nonaring cell sheet, section 4.2), and the path depth of 59 gates puts f_path at 163.0 MHz (Nonaring critical-path replica, sections 3 and 4)
    * - DR-6
      - tt, sf and fs share supply and temperature, so a plain deck cannot pick its corner's code, and a missing measure could be skipped.
      - high
@@ -81,20 +81,20 @@ A second reading of the plan and the specification raised four cases, numbered h
      - A Length step from 0 to 7 with EN high can leave three edges in the 23-stage loop (spaced 14, 4 and 5 stages), so CLK runs near 450 MHz instead of 152 MHz and lies above the path.
      - high
      - LEN and SEN change only while EN is low, and EN stays low until the longest loop has settled. Benches step codes only with EN low.
-     - The length and sensitivity benches, once written, and the datasheet's code-change rule.
-     - not built yet (``nonaring:case:code_change_enable_low``)
+     - ``tclsh bench/loop/code_step.tcl`` ran the schematic loop (start-up NAND, eleven delay pairs, ideal code sources) at tt, 1.20 V, 27 C. Started at Length 7 it ran at 123.6 MHz. After a live step from Length 0 to 7 at four phases 1.05 ns apart, it ran at 375.1 MHz and 376.0 MHz at two of them (three edges) and at 123.6 MHz at the other two. With EN held low across the step it ran at 123.6 MHz.
+     - case shown and the rule written; the TRO benches that must follow it are not built yet (``nonaring:case:code_change_enable_low``)
    * - C-2
      - A code fitted at 27 C with 0.5 % margin can put a tt die above its path at -40 C or 125 C if f_tro / f_path drifts with temperature, while every track row still passes.
      - high
      - One code per process corner must hold at -40, 27 and 125 C and at all five supplies. It is confirmed on the extracted netlist outside CI and never refitted for a crossing.
-     - The calibration script and ``doc/crossings.rst``.
+     - The calibration script and ``doc/crossings.rst``. At tt, 1.20 V the extracted delay-cell ring (``signoff sim signoff/tro.toml ring --corner tt --at temp=-40,27,125``) and the path (``tclsh bench/path/fpath.tcl -process tt -vdd 1.2 -temp T``) were run at -40, 27 and 125 C. The path is 1.5 % faster at -40 C and 2.3 % slower at 125 C than at 27 C. The nominal ring follows it within 0.05 % at -40 C and falls 0.5 % further at 125 C, but the sensitive ring is 1.9 % faster at -40 C and gains 0.4 % on the path, which would leave a 0.5 % margin near 0.1 %.
      - not built yet (``nonaring:case:calibration_temperature``)
    * - C-3
      - Setup bisected for one data polarity can report f_path about 1 % high when the slower chain edge arrives with the other polarity, so track_below passes on a TRO that outruns its path. A lone sg13g2_dfrbp_1, bisected outside the project (110 ngspice runs, 10 % clock-to-Q push-out as the criterion), needed 118.0 ps for rising and 118.5 ps for falling data at tt, but 203.9 ps and 194.4 ps at ss, 1.08 V, 125 C, so the polarities differ where the margin is least.
      - medium
      - For each launched edge, clock-to-Q, chain delay and the setup of the polarity that arrives are added, and the larger sum is used. Setup is bisected for both polarities (60 short runs per corner).
-     - The path bench and its tests.
-     - not built yet (``nonaring:case:setup_both_polarities``)
+     - ``bench/path/fpath.tcl``, which bisects both polarities and adds the setup of the arriving polarity to each launch, and ``tests/path.test``, which gives the two sums in both orders.
+     - built (Nonaring critical-path replica, section 2)
    * - C-4
      - Cells drawn like standard cells share gate poly between NMOS and PMOS and join outputs on Metal1, so the inner sides of the TRO's guard rings cannot pass between them and every cell would be redrawn.
      - high
