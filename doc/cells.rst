@@ -46,7 +46,7 @@ The template heights for the nominal sizes (Wn 0.5 um, Wp 1.0 um) are listed bel
 2 Cells
 =======
 
-The cells signed off so far are listed below. Each is drawn by a script in ``layout/`` and described by ``netlist/CELL.spice``. The areas are those that ``signoff run signoff/tro.toml`` reported in the run of section 5.
+The cells signed off so far are listed below. Each is drawn by a script in ``layout/`` and described by ``netlist/CELL.spice``. The areas are those that ``signoff run signoff/tro.toml`` reported in the CI run at commit 6200841 (design review table, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ The decode is listed below. Exactly one tri-state inverter of each cell is enabl
 
 ``bench/tristate_inverter.spice`` drives the tri-state inverter from a second tri-state inverter and loads its output as a delay-cell output is loaded in the loop: three disabled tri-state drains besides its own, and four tri-state inputs. The driver's output carries the same load, so that the input edge has the slew of a loop node. The delay is taken from 50 % of the input to 50 % of the output. The disabled leakage is read from an operating point, with Y held at VDD and A high (off NMOS enable device) and with Y held at 0 and A low (off PMOS enable device).
 
-The figures below are from the extracted layout, in ``signoff run`` at the five corners of the specification (the run of section 5 of the design review table).
+The figures below are from the extracted layout, in ``signoff run`` at the five corners of the specification, in the CI run at commit 6200841 (design review table, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -142,19 +142,19 @@ The figures below are from the extracted layout, in ``signoff run`` at the five 
      - Larger delay (ps)
      - Larger leakage (pA)
    * - tt, 1.20 V, 27 C
-     - 203.6
+     - 202.9
      - 46.0
    * - ss, 1.08 V, 125 C
-     - 335.7
+     - 334.5
      - 390.0
    * - ff, 1.32 V, -40 C
-     - 131.8
+     - 131.3
      - 21.9
    * - sf, 1.20 V, 27 C
-     - 214.8
+     - 214.0
      - 147.3
    * - fs, 1.20 V, 27 C
-     - 206.3
+     - 205.5
      - 29.2
 
 The project's own rows in ``signoff/tro.toml`` hold the larger delay to 380 ps and the larger leakage to 600 pA at every corner. The delay limit leaves 25 % over the worst schematic figure (303.8 ps at ss) for wiring, and the extracted figure is about 10 % above the schematic. At tt the edge delays were also taken from a five-stage ring of the same stage and load, run apart from the project (177.2 ps rise and 188.0 ps fall against 180.9 ps and 187.5 ps from the bench on the schematic), so the bench is not off by a swapped edge or a factor of two.

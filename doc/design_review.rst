@@ -21,8 +21,8 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - About 215 transient runs at 40 s each need 8,600 core-seconds against 7,200 on two cores in 60 minutes, before the span fault and the setup bisection are counted.
      - high
      - The budget is kept in simulated time from a timed extracted run at ss and Length 7, with a 40 minute design budget on two cores.
-     - A timed ``.ci/run`` on two cores (section 4).
-     - built for the cells so far; the TRO run is not timed yet
+     - A timed ``.ci/run`` on two cores (section 4), and the cost of the extracted delay-cell ring.
+     - built for the cells so far; the TRO run is not timed yet. The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 17 ns, so two settling and three measured periods would take about 31 s, twice the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
    * - DR-2
      - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
      - high
@@ -125,7 +125,7 @@ A second reading of the plan and the specification raised four cases, numbered h
 4 Runs
 ======
 
-The clean CI run below was made on a fresh clone of main beside a copy of the shared folder, with ``taskset -c 0,1 env CI=true bash .ci/run``. It ran the 43 generator tests, built the three layouts, and ran ``signoff run signoff/tro.toml`` with drc, lvs, pex and the tri-state bench at five corners on the extracted netlist.
+Each clean CI run below was made on a fresh clone of main beside a copy of the shared folder, with ``taskset -c 0,1 env CI=true bash .ci/run``. It runs the project's tests, builds every layout and runs ``signoff run signoff/tro.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +133,17 @@ The clean CI run below was made on a fresh clone of main beside a copy of the sh
    * - Run
      - Cores
      - Wall time
+     - What ran
      - Verdict
    * - ``.ci/run`` at commit d85858c
      - 2
      - 20 s (0.3 minutes)
-     - SIGNOFF OPEN, every open item in ``signoff/pending``
+     - 43 tests, three cells through drc, lvs and pex, the tri-state bench at five corners
+     - SIGNOFF OPEN
+   * - ``.ci/run`` at commit 6200841
+     - 2
+     - 125 s (2.1 minutes)
+     - 146 tests, eight cells through drc, lvs and pex, the tri-state, ring, pair and pair-select benches at five corners, and the decode_swapped fault
+     - SIGNOFF OPEN
 
-The TRO's own benches will dominate the budget. The tri-state bench spends 7 ns of transient time at a 1 ps step for each corner, five runs in all.
+Every open item of both runs stands in ``signoff/pending``. The TRO's own benches will dominate the budget once they exist.

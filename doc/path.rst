@@ -73,7 +73,7 @@ Every run uses one ngspice thread and a fixed step (5 ps for the path, 1 ps for 
 3 Chain depth
 =============
 
-The depth was chosen from the estimate of the tri-state inverter bench (Nonaring cell sheet, section 3), because the delay-cell study had not landed. At 203.6 ps per delay-cell-loaded stage (tt, 1.2 V, 27 C, extracted), the TRO runs near 258.5 MHz at Length 0 (8 cells and the start-up NAND as 1.5 cell delays, period 2 x 9.5 x 203.6 ps) and near 104.5 MHz at Length 7 (2 x 23.5 x 203.6 ps), with a geometric middle of 164.4 MHz. The depths nearest that middle give the frequencies below at tt, 1.2 V, 27 C.
+The depth was chosen from the estimate of the tri-state inverter bench (Nonaring cell sheet, section 4.1), because the delay-cell study had not landed. At 203.6 ps per delay-cell-loaded stage (tt, 1.2 V, 27 C, extracted, in the CI run at commit d85858c), the TRO runs near 258.5 MHz at Length 0 (8 cells and the start-up NAND as 1.5 cell delays, period 2 x 9.5 x 203.6 ps) and near 104.5 MHz at Length 7 (2 x 23.5 x 203.6 ps), with a geometric middle of 164.4 MHz. The depths nearest that middle give the frequencies below at tt, 1.2 V, 27 C.
 
 .. list-table::
    :header-rows: 1
