@@ -386,8 +386,7 @@ test delay_pair-pins "pair pins reach their cells, and the turn joins FOUT to th
     set flipped [dict create]
     foreach name {D0 D1 Y} {
         lassign [dict get $return pins $name] layer rect
-        lassign $rect x1 y1 x2 y2
-        dict set flipped $name [list $layer [list $x1 [expr {2 * $axis - $y2}] $x2 [expr {2 * $axis - $y1}]]]
+        dict set flipped $name [list $layer [nonaring::reflect $axis $rect]]
     }
     set forward_pins [dict get $forward pins]
     foreach {pin pins name} [list FIN $forward_pins D0 FOUT $forward_pins Y RIN $flipped D0 \

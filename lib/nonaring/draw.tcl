@@ -29,13 +29,17 @@ namespace eval nonaring {
     variable mirror ""
 }
 
+proc nonaring::reflect {axis rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list $x1 [expr {2 * $axis - $y2}] $x2 [expr {2 * $axis - $y1}]]
+}
+
 proc nonaring::placed {rect} {
     variable mirror
-    lassign $rect x1 y1 x2 y2
     if {$mirror eq ""} {
         return $rect
     }
-    return [list $x1 [expr {2 * $mirror - $y2}] $x2 [expr {2 * $mirror - $y1}]]
+    return [reflect $mirror $rect]
 }
 
 proc nonaring::placed_y {y} {

@@ -137,10 +137,7 @@ proc nonaring::delay_pair {args} {
     set axis [expr {[rail_height] / 2}]
     set forward [pair_row F $x0 $tracks]
     set return [mirrored $axis {pair_row R $x0 $tracks}]
-    set flip [list apply {{axis rect} {
-        lassign $rect x1 y1 x2 y2
-        list $x1 [expr {2 * $axis - $y2}] $x2 [expr {2 * $axis - $y1}]
-    }} $axis]
+    set flip [list reflect $axis]
 
     set fcell [dict get $forward cell]
     set rcell [dict get $return cell]
