@@ -4,15 +4,21 @@ Nonaring is a library of Magic Tcl layout generators for the IHP SG13G2 1.2 V CM
 
 ## 1 Cells
 
-The cells drawn so far are listed below. Each carries a substrate tap under VSS and a well tap under VDD, and each is signed off on its own.
+The cells signed off so far are listed below. Each carries a substrate tap under VSS and a well tap under VDD, and each is signed off on its own. `doc/cells.rst` gives their devices, areas and bench figures.
 
-| Cell | Devices | Ports |
+| Cell | Function | Ports |
 |---|---|---|
-| tristate_inverter | NMOS 0.5/0.13, PMOS 1.0/0.13, input and enable device in series on each side | A, EN, ENB, Y, VDD, VSS |
+| tristate_inverter | tri-state inverter, NMOS 0.5/0.13, PMOS 1.0/0.13 | A, EN, ENB, Y, VDD, VSS |
 | tristate_inverter_x2 | the same, two fingers | A, EN, ENB, Y, VDD, VSS |
-| startup_nand | NMOS 0.5/0.13 in series, PMOS 1.0/0.13 in parallel | A, B, Y, VDD, VSS |
+| tristate_sensitive | supply-sensitive tri-state, three devices in series on each side | A, EN, ENB, Y, VDD, VSS |
+| startup_nand | two-input start-up NAND | A, B, Y, VDD, VSS |
+| delay_cell | inverting 2:1 multiplexer of four tri-states | D0, D1, Y, EN0N, ENB0N, EN0S, ENB0S, EN1N, ENB1N, EN1S, ENB1S, VDD, VSS |
+| decode_inverter, decode_nand | low-leakage gates of the enable decode | A, (B,) Y, VDD, VSS |
+| delay_pair | forward and return delay cells with their enable decode | FIN, FOUT, RIN, ROUT, ACT, TURN, SENS, VDD, VSS |
 
 NMOS and PMOS gates are separate poly, and every net that joins the two halves crosses a channel between them on Metal2 only. A block can therefore run the inner sides of a p+ and an n+ guard ring through that channel without cutting a gate or an output.
+
+The critical-path replica that the TRO is calibrated against is built from the kit's sg13g2_stdcell netlists in `bench/path/` and described in `doc/path.rst`. `tclsh bench/path/fpath.tcl -all` prints its maximum frequency at every corner and supply.
 
 ## 2 Tools
 
@@ -52,7 +58,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `lib/nonaring/` | generator package (`package require nonaring`) and `rules.tcl` |
 | `layout/` | one Magic Tcl script per cell |
 | `netlist/` | schematic netlists |
-| `bench/` | ngspice benches |
+| `bench/` | ngspice benches; `bench/path/` for the critical path, `bench/loop/` and `bench/sensitivity/` for studies |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | test runner and tests, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | design review table and design documents |
