@@ -46,7 +46,7 @@ The template heights for the nominal sizes (Wn 0.5 um, Wp 1.0 um) are listed bel
 2 Cells
 =======
 
-The cells signed off so far are listed below. Each is drawn by a script in ``layout/`` and described by ``netlist/CELL.spice``. The areas are those that ``signoff run signoff/tro.toml`` reported in the CI run at commit 6200841 (design review table, section 4).
+The cells signed off so far are listed below. Each is drawn by a script in ``layout/`` and described by ``netlist/CELL.spice``. The areas are those that ``signoff run signoff/tro.toml`` reported in the last CI run listed in section 4 of the design review table.
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +64,9 @@ The cells signed off so far are listed below. Each is drawn by a script in ``lay
      - A, EN, ENB, Y, VDD, VSS
      - 21.95
    * - tristate_sensitive
-     - the supply-sensitive variant: two input devices and the enable device in series on each side, NMOS 0.5/0.13, PMOS 1.0/0.13
+     - the supply-sensitive variant chosen by the sensitivity study: the tri-state inverter at 56 % width, NMOS 0.28/0.13, PMOS 0.56/0.13
      - A, EN, ENB, Y, VDD, VSS
-     - 14.89
+     - 11.90
    * - startup_nand
      - NMOS 0.5/0.13 in series (A next to Y), PMOS 1.0/0.13 in parallel
      - A, B, Y, VDD, VSS
@@ -74,7 +74,7 @@ The cells signed off so far are listed below. Each is drawn by a script in ``lay
    * - delay_cell
      - two tristate_inverter and two tristate_sensitive on one output (D0 nominal, D0 sensitive, D1 nominal, D1 sensitive, left to right)
      - D0, D1, Y, EN0N, ENB0N, EN0S, ENB0S, EN1N, ENB1N, EN1S, ENB1S, VDD, VSS
-     - 55.22
+     - 51.73
    * - decode_inverter
      - NMOS and PMOS 0.15/0.26
      - A, Y, VDD, VSS
@@ -86,14 +86,14 @@ The cells signed off so far are listed below. Each is drawn by a script in ``lay
    * - delay_pair
      - a forward and a mirrored return delay_cell, with 10 decode_inverter and 6 decode_nand gates
      - FIN, FOUT, RIN, ROUT, ACT, TURN, SENS, VDD, VSS
-     - 765.2
+     - 753.8
 
 The tri-state inverter is enabled with EN high and ENB low. The startup_nand accepts one finger only, because its sizing to a delay stage is set by width. The decode gates use minimum width and twice the minimum length, because they are static and their leakage counts against the standby row.
 
 3 Delay cell and pair
 =====================
 
-The delay cell places its four tri-state inverters side by side on one template, and joins D0, D1 and Y on Metal3 tracks over the channel. In the pair, the forward cell F sits upright on a VSS rail that it shares with the return cell R, which is mirrored under it. Each row carries its decode gates beside its delay cell. The template of the pair adds five Metal3 track slots between each rail and the enable pads beside it, and every enable runs from its gate to its pad on one of them. The lowest slot of both rows lies over the shared VSS rail and carries SENS for both. FOUT reaches the D1 input of R on Metal4, and the two VDD rails are joined by a Metal2 strap beyond the decode.
+The delay cell places its four tri-state inverters side by side on one template, whose heights follow the nominal widths so that the narrower sensitive tri-states keep the rails in line, and joins D0, D1 and Y on Metal3 tracks over the channel. In the pair, the forward cell F sits upright on a VSS rail that it shares with the return cell R, which is mirrored under it. Each row carries its decode gates beside its delay cell. The template of the pair adds five Metal3 track slots between each rail and the enable pads beside it, and every enable runs from its gate to its pad on one of them. The lowest slot of both rows lies over the shared VSS rail and carries SENS for both. FOUT reaches the D1 input of R on Metal4, and the two VDD rails are joined by a Metal2 strap beyond the decode.
 
 The decode is listed below. Exactly one tri-state inverter of each cell is enabled for every code, and the forward cell's D1 input is tied low, so an inactive pair holds FOUT high.
 
@@ -133,7 +133,7 @@ The decode is listed below. Exactly one tri-state inverter of each cell is enabl
 
 ``bench/tristate_inverter.spice`` drives the tri-state inverter from a second tri-state inverter and loads its output as a delay-cell output is loaded in the loop: three disabled tri-state drains besides its own, and four tri-state inputs. The driver's output carries the same load, so that the input edge has the slew of a loop node. The delay is taken from 50 % of the input to 50 % of the output. The disabled leakage is read from an operating point, with Y held at VDD and A high (off NMOS enable device) and with Y held at 0 and A low (off PMOS enable device).
 
-The figures below are from the extracted layout, in ``signoff run`` at the five corners of the specification, in the CI run at commit 6200841 (design review table, section 4).
+The figures below are from the extracted layout, in ``signoff run`` at the five corners of the specification, in the last CI run listed in section 4 of the design review table.
 
 .. list-table::
    :header-rows: 1
@@ -178,39 +178,39 @@ The figures below are from the extracted layout in the same run.
      - Nominal cell delay (ps)
      - Nominal ring current (uA)
    * - tt, 1.20 V, 27 C
-     - 447.6
-     - 271.7
-     - 1.648
-     - 223.4
-     - 61.3
+     - 564.6
+     - 336.6
+     - 1.677
+     - 177.1
+     - 61.2
    * - ss, 1.08 V, 125 C
-     - 272.3
-     - 166.0
-     - 1.640
-     - 367.3
-     - 33.3
+     - 342.1
+     - 199.4
+     - 1.716
+     - 292.3
+     - 33.2
    * - ff, 1.32 V, -40 C
-     - 696.8
-     - 419.5
-     - 1.661
-     - 143.5
-     - 107.4
+     - 884.6
+     - 538.5
+     - 1.643
+     - 113.0
+     - 107.1
    * - sf, 1.20 V, 27 C
-     - 453.9
-     - 277.0
-     - 1.638
-     - 220.3
-     - 62.3
+     - 572.9
+     - 339.9
+     - 1.685
+     - 174.6
+     - 62.2
    * - fs, 1.20 V, 27 C
-     - 441.1
-     - 266.7
-     - 1.654
-     - 226.7
+     - 556.2
+     - 332.7
+     - 1.672
+     - 179.8
      - 60.3
 
-The project's row ``delay_ratio`` holds r between 1.5 and 2.5 at every corner (design review DR-4). With the NAND counted as 1.5 cell delays, the span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which is 2.215 at the largest r above (ff), so the bound of 2.2 holds by a small margin. At tt the loop would run near 1 / (2 x 9.5 x 223.4 ps) = 236 MHz at Length 0 and 1 / (2 x 23.5 x 223.4 ps) = 95 MHz at Length 7, before the wiring between pairs is added.
+The project's row ``delay_ratio`` holds r between 1.5 and 2.5 at every corner (design review DR-4). With the NAND counted as 1.5 cell delays, the span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which is 2.2015 at the largest r above (ss). The bound of 2.2 therefore holds by a very small margin, and r is about 0.09 higher on the extracted layout than on the schematic (1.623 at ss in the Nonaring sensitive delay cell study). At tt the loop would run near 1 / (2 x 9.5 x 177.1 ps) = 297 MHz at Length 0 and 1 / (2 x 23.5 x 177.1 ps) = 120 MHz at Length 7, before the wiring between pairs is added. These are low estimates, because a return cell drives half the fanout of the forward cell that the ring models.
 
-A nine-cell ring of the same cells, run once on the schematic at ss with ``signoff sim signoff/tro.toml ring --schematic --corner ss`` before the ring was cut to five cells, gave r = 1.6595 and 333.4 ps per nominal cell against 1.6586 and 332.0 ps from the five-cell ring, so the figures do not depend on the ring length. That nine-cell run took 121 s for 60 ns, and the five-cell bench takes about 10 s for 30 ns on one core (0.3 s a simulated nanosecond on the schematic).
+Before the sensitive tri-state was chosen, the rings were run with a stacked variant (three devices in series on each side). A nine-cell ring of that variant, run once on the schematic at ss with ``signoff sim signoff/tro.toml ring --schematic --corner ss``, gave r = 1.6595 and 333.4 ps per nominal cell against 1.6586 and 332.0 ps from the five-cell ring, so the figures do not depend on the ring length. The five-cell ring of the present cells at ss takes 10.9 s of one core for 30 ns on the extracted layout (design review DR-1).
 
 4.3 Delay pair
 --------------
@@ -225,18 +225,18 @@ A nine-cell ring of the same cells, run once on the schematic at ss with ``signo
      - Smaller select ratio
    * - tt, 1.20 V, 27 C
      - 0
-     - 1.491
+     - 1.541
    * - ss, 1.08 V, 125 C
      - 0
-     - 1.493
+     - 1.607
    * - ff, 1.32 V, -40 C
      - 0
-     - 1.505
+     - 1.494
    * - sf, 1.20 V, 27 C
      - 0
-     - 1.484
+     - 1.564
    * - fs, 1.20 V, 27 C
      - 0
-     - 1.495
+     - 1.522
 
 The fault ``decode_swapped`` (``tests/faults/decode_swapped.patch``) feeds SENS in place of its complement to one forward decode NAND, in layout and schematic alike, so that LVS still matches. The forward cell is then left undriven with ACT high and SENS low. On a patched copy, ``signoff sim signoff/tro.toml pair --corner tt`` counted three errors, and the faults check of ``signoff run`` passes, which means that the row failed on its copy.

@@ -22,7 +22,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - The budget is kept in simulated time from a timed extracted run at ss and Length 7, with a 40 minute design budget on two cores.
      - A timed ``.ci/run`` on two cores (section 4), and the cost of the extracted delay-cell ring.
-     - built for the cells so far; the TRO run is not timed yet. The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 17 ns, so two settling and three measured periods would take about 31 s, twice the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
+     - built for the cells so far; the TRO run is not timed yet. The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 14 ns, so two settling and three measured periods would take about 25 s, over the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
    * - DR-2
      - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
      - high
@@ -40,13 +40,13 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - r is held between 1.5 and 2.5 at every corner, and the base loop is shortened by one pair if no variant reaches a span of 2.2.
      - The sensitivity study, the project's ``delay_ratio`` row on the extracted delay-cell ring at every corner, and the span row at Sensitivity 7.
-     - built in part: ``delay_ratio`` holds r between 1.64 and 1.66 (Nonaring cell sheet, section 4.2); the span row waits for the TRO
+     - built in part: the study chose the 56 %-width tri-state (Nonaring sensitive delay cell study, section 8), and ``delay_ratio`` holds its extracted r between 1.64 and 1.72, which gives a span of 2.2015 at ss (Nonaring cell sheet, section 4.2); the span row waits for the TRO
    * - DR-5
      - A delay cell carries four tri-state drains and four gate inputs, so the plan's frequencies are about three times too high.
      - medium
      - The frequency plan is taken from a simulated delay cell with its real fanout, and the path depth is chosen after it.
      - The delay-cell ring bench and the path bench.
-     - built: the ring gives 223.4 ps a cell at tt (Nonaring cell sheet, section 4.2), and the path depth of 59 gates puts f_path at 163.0 MHz (Nonaring critical-path replica, sections 3 and 4)
+     - built: the ring gives 177.1 ps a cell at tt (Nonaring cell sheet, section 4.2), and the path depth was chosen from it (Nonaring critical-path replica, sections 3 and 4)
    * - DR-6
      - tt, sf and fs share supply and temperature, so a plain deck cannot pick its corner's code, and a missing measure could be skipped.
      - high
@@ -119,8 +119,8 @@ A second reading of the plan and the specification raised four cases, numbered h
      - The plan gives the loop 10 nA of standby at ff, 1.32 V, 27 C. The tri-state bench shows about 500 pA through a single off 1.0 um PMOS enable device there (85 pA for the 0.5 um NMOS), and a loop of 23 cells holds up to 66 disabled tri-states, so plain tri-states can use about 30 nA. The standby row (100 nA) still has room, but the plan's share does not hold.
      - medium
      - The standby share is set again from the delay-cell bench, and the delay cell's idle state is chosen so that disabled tri-states leak through stacked off devices where it can.
-     - The standby bench at (0,0) and (7,7), and the delay-cell study.
-     - not built yet (``nonaring:budget:loop_standby``)
+     - The standby bench at (0,0) and (7,7), and the delay-cell study. The study found 16.0 to 23.9 nA for the 22 delay cells at ff, 1.32 V, 27 C with the chosen tri-state, and no variant below 15.3 nA, much of it gate current. Holding D1 at the level of D0 when idle saves about a third.
+     - open: the plan's 10 nA share cannot be met; the 100 nA row is expected to hold (``nonaring:budget:loop_standby``)
 
 4 Runs
 ======

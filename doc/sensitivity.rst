@@ -5,7 +5,7 @@ Nonaring sensitive delay cell study
 1 Delay cell
 ============
 
-The delay cell of the TRO is a 2:1 inverting multiplexer of four tri-state inverters that share the output Y: a nominal and a sensitive tri-state on D0, and the same pair on D1. Exactly one of the four is enabled. The nominal tri-state is ``tristate_inverter`` (Nonaring cell sheet). The study chooses a sensitive tri-state that is the same circuit at 56 % of the nominal width, all four devices at minimum length, so it is a weaker copy of the nominal tri-state. It is named ``weak_w028`` in the study. Note that the delay cell drawn so far (``tristate_sensitive``, Nonaring cell sheet) is the stacked variant ``stack``, which holds the bounds as well. Section 8 gives the reasons for the choice and what a change of the drawn cell takes.
+The delay cell of the TRO is a 2:1 inverting multiplexer of four tri-state inverters that share the output Y: a nominal and a sensitive tri-state on D0, and the same pair on D1. Exactly one of the four is enabled. The nominal tri-state is ``tristate_inverter`` (Nonaring cell sheet). The study chooses a sensitive tri-state that is the same circuit at 56 % of the nominal width, all four devices at minimum length, so it is a weaker copy of the nominal tri-state. It is named ``weak_w028`` in the study and is drawn as ``tristate_sensitive`` (Nonaring cell sheet). Section 8 gives the reasons for the choice.
 
 The devices of the sensitive tri-state are listed below, in the order of ``netlist/tristate_inverter.spice``.
 
@@ -747,13 +747,7 @@ The other variants were not chosen for the reasons below.
 
 Note that weak_w028 has the widest spread of r among the four that hold (1.555 to 1.623), so its margins are 0.055 to the lower bound at ff and 0.025 in span at ss. Its 0.28 um NMOS has about 1.3 times the threshold mismatch of the 0.5 um nominal device, which the mismatch row at Length 4 and Sensitivity 4 must confirm.
 
-The cell drawn so far uses the stack, so the choice is a change. It takes three steps:
-
-- ``tristate_sensitive`` is drawn again at NMOS 0.28 um and PMOS 0.56 um. The generator derives the template from the widths, so it must be able to draw narrower devices on the nominal template (6.99 um) to keep the rails of the delay cell in line.
-- The nominal cell becomes faster, because the sensitive inputs load each node less (139.8 against 206.5 ps at tt on the schematic), and the loop frequencies rise by 47 to 56 % (section 9). The path depth (Nonaring critical-path replica) was chosen for the stack's delay and must be chosen again.
-- The span and mismatch rows must be run on the new cell.
-
-If the stack is kept, the TRO holds both bounds with the tightest r of all variants, and the Sensitivity code then trims frequency only, since the stack's S is that of the nominal cell.
+The cells were first drawn with the stack, so the choice was a change. ``tristate_sensitive`` was drawn again at NMOS 0.28 um and PMOS 0.56 um, on the template of the nominal widths inside the delay cell so that its rails stay in line. On the extracted layout r rises by about 0.09, to 1.643 (ff) to 1.716 (ss) in the delay-cell ring of ``signoff run`` (Nonaring cell sheet, section 4.2), which leaves a span of 2.2015 at ss. The nominal cell became faster, because the sensitive inputs load each node less, and the path depth was chosen again from the extracted ring (Nonaring critical-path replica, section 3). The span and mismatch rows will be run on these cells once the TRO exists.
 
 9 Frequency plan
 ================
