@@ -81,13 +81,13 @@ A second reading of the plan and the specification raised four cases, numbered h
      - A Length step from 0 to 7 with EN high can leave three edges in the 23-stage loop (spaced 14, 4 and 5 stages), so CLK runs near 450 MHz instead of 152 MHz and lies above the path.
      - high
      - LEN and SEN change only while EN is low, and EN stays low until the longest loop has settled. Benches step codes only with EN low.
-     - ``tclsh bench/loop/code_step.tcl`` ran the schematic loop (start-up NAND, eleven delay pairs, ideal code sources) at tt, 1.20 V, 27 C. Started at Length 7 it ran at 123.6 MHz. After a live step from Length 0 to 7 at four phases 1.05 ns apart, it ran at 375.1 MHz and 376.0 MHz at two of them (three edges) and at 123.6 MHz at the other two. With EN held low across the step it ran at 123.6 MHz.
+     - ``tclsh bench/loop/code_step.tcl`` ran the schematic loop (start-up NAND, eleven delay pairs, ideal code sources) at tt, 1.20 V, 27 C, with SENS low and the stacked sensitive tri-state that was drawn before the sensitivity study, which loads each node more than the present one. Started at Length 7 it ran at 123.6 MHz. After a live step from Length 0 to 7 at four phases 1.05 ns apart, it ran at 375.1 MHz and 376.0 MHz at two of them (three edges) and at 123.6 MHz at the other two. With EN held low across the step it ran at 123.6 MHz.
      - case shown and the rule written; the TRO benches that must follow it are not built yet (``nonaring:case:code_change_enable_low``)
    * - C-2
      - A code fitted at 27 C with 0.5 % margin can put a tt die above its path at -40 C or 125 C if f_tro / f_path drifts with temperature, while every track row still passes.
      - high
      - One code per process corner must hold at -40, 27 and 125 C and at all five supplies. It is confirmed on the extracted netlist outside CI and never refitted for a crossing.
-     - The calibration script and ``doc/crossings.rst``. At tt, 1.20 V the extracted delay-cell ring (``signoff sim signoff/tro.toml ring --corner tt --at temp=-40,27,125``) and the path (``tclsh bench/path/fpath.tcl -process tt -vdd 1.2 -temp T``) were run at -40, 27 and 125 C. The path is 1.5 % faster at -40 C and 2.3 % slower at 125 C than at 27 C. The nominal ring follows it within 0.05 % at -40 C and falls 0.5 % further at 125 C, but the sensitive ring is 1.9 % faster at -40 C and gains 0.4 % on the path, which would leave a 0.5 % margin near 0.1 %.
+     - The calibration script and ``doc/crossings.rst``. At tt, 1.20 V the extracted delay-cell ring (``signoff sim signoff/tro.toml ring --corner tt --at temp=-40,27,125``) and the path (``tclsh bench/path/fpath.tcl -process tt -vdd 1.2 -temp T``) were run at -40, 27 and 125 C, with the stacked sensitive tri-state and the 59-gate path of that time. The path is 1.5 % faster at -40 C and 2.3 % slower at 125 C than at 27 C. The nominal ring follows it within 0.05 % at -40 C and falls 0.5 % further at 125 C, but the sensitive ring is 1.9 % faster at -40 C and gains 0.4 % on the path, which would leave a 0.5 % margin near 0.1 %.
      - not built yet (``nonaring:case:calibration_temperature``)
    * - C-3
      - Setup bisected for one data polarity can report f_path about 1 % high when the slower chain edge arrives with the other polarity, so track_below passes on a TRO that outruns its path. A lone sg13g2_dfrbp_1, bisected outside the project (110 ngspice runs, 10 % clock-to-Q push-out as the criterion), needed 118.0 ps for rising and 118.5 ps for falling data at tt, but 203.9 ps and 194.4 ps at ss, 1.08 V, 125 C, so the polarities differ where the margin is least.

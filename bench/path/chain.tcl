@@ -2,7 +2,7 @@
 # chain.tcl  Critical-path replica chain description
 # ------------------------------------------------------------------------------
 namespace eval chain {
-    variable depth 59
+    variable depth 50
 
     # Gates repeat in this order from the launching flip-flop. Sense is that of
     # the path input to the output with the side inputs tied as listed.

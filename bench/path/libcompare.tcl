@@ -146,13 +146,13 @@ proc libcompare::judge {simulated library} {
 
 # Simulated gate delays in ns for each launched edge, from one path run
 proc libcompare::simulate {process vdd temp} {
-    source [file join $libcompare::here fpath.tcl]
-    set settings [fpath::settings [list -process $process -vdd $vdd -temp $temp]]
-    set depth [fpath::depth $settings]
-    set ports [fpath::read_ports [fpath::stdcell_netlist] [fpath::chain_cells]]
-    set stop [expr {$fpath::first_edge + 2 * [fpath::window $depth]}]
-    set text [fpath::simulate $settings path [fpath::path_deck $settings $ports] $stop]
-    set parts [fpath::path_parts $text $vdd $depth]
+    uplevel #0 [list source [file join $libcompare::here fpath.tcl]]
+    set settings [::fpath::settings [list -process $process -vdd $vdd -temp $temp]]
+    set depth [::fpath::depth $settings]
+    set ports [::fpath::read_ports [::fpath::stdcell_netlist] [::fpath::chain_cells]]
+    set stop [expr {$::fpath::first_edge + 2 * [::fpath::window $depth]}]
+    set text [::fpath::simulate $settings path [::fpath::path_deck $settings $ports] $stop]
+    set parts [::fpath::path_parts $text $vdd $depth]
     return [gate_delays $parts $depth]
 }
 
