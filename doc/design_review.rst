@@ -145,5 +145,10 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 125 s (2.1 minutes)
      - 146 tests, eight cells through drc, lvs and pex, the tri-state, ring, pair and pair-select benches at five corners, and the decode_swapped fault
      - SIGNOFF OPEN
+   * - ``.ci/run`` at commit 5e180f1
+     - 2
+     - 101 s (1.7 minutes)
+     - 190 tests, eight cells through drc, lvs and pex with the chosen sensitive tri-state, the same benches at five corners, and the decode_swapped fault
+     - SIGNOFF OPEN
 
-Every open item of both runs stands in ``signoff/pending``. The TRO's own benches will dominate the budget once they exist.
+Every open item of these runs stands in ``signoff/pending``. The TRO's own benches will dominate the budget once they exist.
