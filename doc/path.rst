@@ -281,7 +281,7 @@ At tt the flip-flop was also held to the typical Liberty tables at the bench's s
 6 Command
 =========
 
-``bench/path/fpath.tcl`` is run by ``tclsh`` from the project root, either by ``signoff`` as a command bench or by hand. It takes the condition from the variables that ``signoff`` sets, and options override them.
+``bench/path/fpath.tcl`` is run by ``tclsh`` from the project root, either by ``signoff`` as a command bench or from a shell. It takes the condition from the variables that ``signoff`` sets, and options override them.
 
 .. list-table::
    :header-rows: 1

@@ -116,7 +116,7 @@ The narrow family narrows only the input devices, and the weak family narrows al
 
 The delay is taken from a ring of nine delay cells. In the nominal ring the D0 nominal tri-state of every cell is enabled, and in the sensitive ring the D0 sensitive tri-state. The D1 tri-states are disabled, with their inputs at VSS. Every ring node also drives the D1 nominal and D1 sensitive tri-states of a return cell, disabled, whose output is held at VDD by a source as the return cell's enabled D0 tri-state holds it in the loop. Each node therefore carries its own four drains and four tri-state inputs, as a forward cell output does in the loop. Note that the sensitive variant loads the nominal ring as well, so the nominal delay differs from variant to variant.
 
-The ring starts from alternating initial conditions on its nodes. The transient runs with a fixed 5 ps step, two periods are left to settle, and four periods are measured at one node. The mean cell delay is t = 1 / (2 x 9 x f). The rise and fall delays of one stage are measured as well, and the supply current is averaged over the measured periods. The 5 ps step was set from a trial deck run by hand at ss, in which 1, 2 and 5 ps steps gave the same frequency within 0.002 %.
+The ring starts from alternating initial conditions on its nodes. The transient runs with a fixed 5 ps step, two periods are left to settle, and four periods are measured at one node. The mean cell delay is t = 1 / (2 x 9 x f). The rise and fall delays of one stage are measured as well, and the supply current is averaged over the measured periods. The 5 ps step was set from a trial deck run once at ss apart from the study script, in which 1, 2 and 5 ps steps gave the same frequency within 0.002 %.
 
 The figures are defined as follows.
 
@@ -945,7 +945,7 @@ The loop current at Length 0 is an estimate. A ring cell draws a charge q = I / 
 10 Checks
 =========
 
-One r and one S are recomputed by hand from the printed frequencies of the tt logs. The nominal ring prints 397.2956 MHz and the sensitive ring 250.3052 MHz, so t_nominal = 1 / (2 x 9 x 397.2956 MHz) = 139.83 ps, t_sensitive = 221.95 ps and r = 221.95 / 139.83 = 1.5872, against 1.587 in section 4. The sensitive ring prints 194.5708 MHz at 1.08 V and 306.2483 MHz at 1.32 V, so S = ln(1.57397) / 0.24 = 0.45360 / 0.24 = 1.890 /V, against 1.890 in section 5.
+One r and one S are recomputed, as a hand calculation, from the printed frequencies of the tt logs. The nominal ring prints 397.2956 MHz and the sensitive ring 250.3052 MHz, so t_nominal = 1 / (2 x 9 x 397.2956 MHz) = 139.83 ps, t_sensitive = 221.95 ps and r = 221.95 / 139.83 = 1.5872, against 1.587 in section 4. The sensitive ring prints 194.5708 MHz at 1.08 V and 306.2483 MHz at 1.32 V, so S = ln(1.57397) / 0.24 = 0.45360 / 0.24 = 1.890 /V, against 1.890 in section 5.
 
 The span is computed from uniform rings, which assumes that a cell's delay does not depend on whether its neighbours are nominal or sensitive. A ring of 14 sensitive and 9 nominal weak_w028 cells, made by ``tclsh bench/sensitivity/study.tcl mixed weak_w028``, checks that assumption. Its frequency is compared below with 1 / (2 x (14 t_sensitive + 9 t_nominal)) from the uniform rings, from ``tclsh bench/sensitivity/study.tcl report``.
 
