@@ -7,6 +7,8 @@
 # between the codes. Prints the CLK frequency after the step against the
 # frequency of a loop started at Length 7, over ten periods after 40 ns.
 
+source [file join [file dirname [file normalize [info script]]] .. path fpath.tcl]
+
 namespace eval code_step {
     variable home [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $home]]
@@ -101,9 +103,7 @@ proc code_step::run {name text} {
     variable root
     set dir [file join $root build code_step $name]
     file mkdir $dir
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'"
-    close $channel
+    ::fpath::spiceinit $dir
     set channel [open [file join $dir deck.sp] w]
     puts -nonewline $channel $text
     close $channel

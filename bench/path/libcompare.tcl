@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
-source [file join $here chain.tcl]
+source [file join $here fpath.tcl]
 
 namespace eval libcompare {
     variable here $::here
@@ -146,7 +146,6 @@ proc libcompare::judge {simulated library} {
 
 # Simulated gate delays in ns for each launched edge, from one path run
 proc libcompare::simulate {process vdd temp} {
-    uplevel #0 [list source [file join $libcompare::here fpath.tcl]]
     set settings [::fpath::settings [list -process $process -vdd $vdd -temp $temp]]
     set depth [::fpath::depth $settings]
     set ports [::fpath::read_ports [::fpath::stdcell_netlist] [::fpath::chain_cells]]
@@ -186,7 +185,7 @@ proc libcompare::main {arguments} {
     set chosen [expr {[llength $arguments] ? $arguments : {typical slow fast}}]
     set lib_dir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     set gates [gates $::chain::depth]
-    set clock_slew [expr {0.6 * [fpath_ramp]}]
+    set clock_slew [expr {0.6 * $::fpath::ramp}]
     set failed 0
     foreach {name file process vdd temp} $corners {
         if {$name ni $chosen} {
@@ -213,18 +212,6 @@ proc libcompare::main {arguments} {
         }
     }
     return $failed
-}
-
-# Clock ramp of the path bench, 0 to 100 %, in ns
-proc libcompare::fpath_ramp {} {
-    set file [file join $libcompare::here fpath.tcl]
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\s*variable ramp\s+(\S+)} $text - ramp]} {
-        error "libcompare: no clock ramp in $file"
-    }
-    return $ramp
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
