@@ -64,7 +64,7 @@ The cells signed off so far are listed below. Each is drawn by a script in ``lay
      - A, EN, ENB, Y, VDD, VSS
      - 21.95
    * - tristate_sensitive
-     - the supply-sensitive variant chosen by the sensitivity study: the tri-state inverter at 56 % width, NMOS 0.28/0.13, PMOS 0.56/0.13
+     - the supply-sensitive variant chosen by the sensitivity study: the tri-state inverter with 0.41 um input devices, NMOS 0.5/0.41 and 0.5/0.13 (enable), PMOS 1.0/0.41 and 1.0/0.13 (enable)
      - A, EN, ENB, Y, VDD, VSS
      - 11.90
    * - startup_nand

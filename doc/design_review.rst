@@ -40,7 +40,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - r is held between 1.5 and 2.5 at every corner, and the base loop is shortened by one pair if no variant reaches a span of 2.2.
      - The sensitivity study, the project's ``delay_ratio`` row on the extracted delay-cell ring at every corner, and the span row at Sensitivity 7.
-     - built in part: the study chose the 56 %-width tri-state (Nonaring sensitive delay cell study, section 8), and ``delay_ratio`` holds its extracted r between 1.64 and 1.72, which gives a span of 2.2015 at ss (Nonaring cell sheet, section 4.2); the span row waits for the TRO
+     - built in part: the study chose 0.41 um input devices (Nonaring sensitive delay cell study, section 8), and ``delay_ratio`` in ``signoff run`` gives an extracted r of 1.642 (fs) to 1.699 (sf), which gives a span at Sensitivity 7 of 2.206 or more; the span row waits for the TRO
    * - DR-5
      - A delay cell carries four tri-state drains and four gate inputs, so the plan's frequencies are about three times too high.
      - medium
@@ -59,6 +59,31 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - The crossings run the startup bench at Length 0 and 7 and the track bench, and report standby at the hot crossing.
      - ``doc/crossings.rst``.
      - not built yet
+
+The document's second part, written after the first cells, adds findings DR-8 to DR-12. DR-8 and DR-10 concern the sensitive variant and stand below; DR-9, DR-11 and DR-12 belong to the TRO benches, the own checks and the fault entry, and are entered with the issues that build those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-8
+     - The sensitive variant was chosen for the larger S of its ring, but the critical path is flatter than the nominal ring at every corner (1.722 to 1.793 /V), so a variant that raises S moves the TRO away from its path. The chosen 56 %-width tri-state was also neither of the specification's methods.
+     - high
+     - The sensitive variant is a longer input device, whose S lets the Sensitivity codes bracket the path's S, with r between 1.5 and 1.722 on the extracted ring.
+     - The sensitivity study's length family (0.25 to 0.50 um, ``tclsh bench/sensitivity/study.tcl run``), the loop S per code (``tclsh bench/loop/loop_sensitivity.tcl``), and the ``delay_ratio`` and ``pair_select`` rows of ``signoff run``.
+     - built in part: 0.41 um input devices are drawn and pass every own row (Nonaring sensitive delay cell study, section 8); the loop S per code is simulated for 0.35 um only (``nonaring:study:loop_sensitivity``)
+   * - DR-10
+     - One Sensitivity code step moves the loop's S by 0.07 /V or more below Length 4, so no code comes within 0.03 /V of the path there, and the criterion had been shown only at Length 7.
+     - medium
+     - The criterion is held at Length 4 and 7 on the loop, and the path depth keeps every corner's calibrated code at Length 4 or above.
+     - ``tclsh bench/loop/loop_sensitivity.tcl run`` and ``report`` (Nonaring sensitive delay cell study, section 12), and the calibration's report of Length and residual per corner.
+     - built in part: with 0.35 um input devices a code lies within 0.022 /V of the path at every corner at Length 4 and 7 (residual at most 0.53 %); the chosen 0.41 um cell and the calibration are not run yet
 
 Every finding not built yet has a row in ``signoff/pending``.
 
@@ -119,8 +144,8 @@ A second reading of the plan and the specification raised four cases, numbered h
      - The plan gives the loop 10 nA of standby at ff, 1.32 V, 27 C. The tri-state bench shows about 500 pA through a single off 1.0 um PMOS enable device there (85 pA for the 0.5 um NMOS), and a loop of 23 cells holds up to 66 disabled tri-states, so plain tri-states can use about 30 nA. The standby row (100 nA) still has room, but the plan's share does not hold.
      - medium
      - The standby share is set again from the delay-cell bench, and the delay cell's idle state is chosen so that disabled tri-states leak through stacked off devices where it can.
-     - The standby bench at (0,0) and (7,7), and the delay-cell study. The study found 16.0 to 23.9 nA for the 22 delay cells at ff, 1.32 V, 27 C with the chosen tri-state, and no variant below 15.3 nA, much of it gate current. Holding D1 at the level of D0 when idle saves about a third.
-     - open: the plan's 10 nA share cannot be met; the 100 nA row is expected to hold (``nonaring:budget:loop_standby``)
+     - The standby bench at (0,0) and (7,7), and the delay-cell study. No variant studied draws less than 15.3 nA for the 22 delay cells at ff, 1.32 V, 27 C, much of it gate current, and the revised plan (section 4.6) gives the loop 45 nA. With the 0.41 um tri-state the 22 cells draw 35.9 nA with D1 at the D0 level and 46.1 nA with D1 at the other level (``tclsh bench/sensitivity/study.tcl report``). Holding D1 at the level of D0 when idle saves about a fifth.
+     - open: the 45 nA share holds only with D1 at the D0 level; the 100 nA row is expected to hold (``nonaring:budget:loop_standby``)
 
 4 Runs
 ======

@@ -217,9 +217,9 @@ The parts at the nominal condition of each corner are listed below, in ps. Each 
 5 Liberty comparison
 ====================
 
-The chain delay is compared with the sum of the kit's Liberty delays for the same cells, at the three conditions that the kit's Liberty files cover, by ``tclsh bench/path/libcompare.tcl``. Each gate's load is the input capacitance of the next gate's path input (or the capturing D) and of the load inverter, and its input slew is the Liberty transition of the gate before, starting from the Liberty transition of the launching flip-flop's Q at the bench's clock ramp. Where the library splits an arc by a condition (the xor2 A input), the arc whose condition holds for the tied inputs is taken, and each arc's sense is held to the one in ``chain.tcl``. The simulated gate delays are read from the node crossings of a path run at the Liberty condition.
+The chain delay is compared with the sum of the kit's Liberty delays for the same cells, at the three conditions that the kit's Liberty files cover, by ``tclsh bench/path/libcompare.tcl``. Each gate's load is the input capacitance of the next gate's path input (or the capturing D) and of the load inverter. For a max-delay path, static timing takes a pin's load from the upper end of its ``rise_capacitance_range`` or ``fall_capacitance_range``, by the direction of the edge at that pin, where the library gives them, and otherwise from ``rise_capacitance`` or ``fall_capacitance``, and otherwise from ``capacitance``. The main figure uses those loads; the nominal pin capacitances are kept as a second column. Each gate's input slew is the Liberty transition of the gate before, starting from the Liberty transition of the launching flip-flop's Q at the bench's clock ramp. Where the library splits an arc by a condition (the xor2 A input), the arc whose condition holds for the tied inputs is taken, and each arc's sense is held to the one in ``chain.tcl``. The simulated gate delays are read from the node crossings of a path run at the Liberty condition.
 
-The table below gives the chain delays of that run, made in 2.2 minutes for the three conditions. The gate spread is the root mean square of ln(simulated / Liberty) over all 100 gate delays, as measured and with the rising and falling launches swapped.
+The table below gives the chain delays of one run of ``tclsh bench/path/libcompare.tcl`` for the three conditions. The gate spread is the root mean square of ln(simulated / Liberty, range loads) over all 100 gate delays, as measured and with the rising and falling launches swapped.
 
 .. list-table::
    :header-rows: 1
@@ -227,20 +227,26 @@ The table below gives the chain delays of that run, made in 2.2 minutes for the 
    * - Liberty condition
      - Launch
      - Simulated (ps)
-     - Liberty (ps)
+     - Liberty, range loads (ps)
      - Ratio
+     - Liberty, nominal loads (ps)
+     - Ratio, nominal loads
      - Gate spread, as measured
      - Gate spread, swapped
    * - typical, 1.20 V, 25 C
      - rise
      - 4942.2
+     - 4758.9
+     - 1.039
      - 4497.5
      - 1.099
-     - 0.104
-     - 0.329
+     - 0.057
+     - 0.318
    * - typical, 1.20 V, 25 C
      - fall
      - 4898.8
+     - 4756.2
+     - 1.030
      - 4491.8
      - 1.091
      -
@@ -248,13 +254,17 @@ The table below gives the chain delays of that run, made in 2.2 minutes for the 
    * - slow, 1.08 V, 125 C
      - rise
      - 7788.2
+     - 7461.9
+     - 1.044
      - 7096.8
      - 1.097
-     - 0.099
-     - 0.322
+     - 0.057
+     - 0.313
    * - slow, 1.08 V, 125 C
      - fall
      - 7732.3
+     - 7456.8
+     - 1.037
      - 7086.5
      - 1.091
      -
@@ -262,19 +272,23 @@ The table below gives the chain delays of that run, made in 2.2 minutes for the 
    * - fast, 1.32 V, -40 C
      - rise
      - 3260.7
+     - 3136.7
+     - 1.040
      - 2944.2
      - 1.107
-     - 0.111
-     - 0.332
+     - 0.066
+     - 0.319
    * - fast, 1.32 V, -40 C
      - fall
      - 3235.9
+     - 3136.3
+     - 1.032
      - 2942.5
      - 1.100
      -
      -
 
-The transistor-level chain is 9 % to 11 % slower than Liberty at every condition, so a path timed from Liberty alone would read about 9 % faster than f_path. The command fails when either chain ratio lies more than 15 % from 1, which a factor of two cannot pass. The rising and falling chain sums differ by only 1 %, because most edges alternate, so a swapped edge is caught gate by gate instead: with the launches swapped, the spread is three times larger, and the command fails unless the edges as measured fit better than swapped. ``tests/libcompare.test`` covers a chain just inside and just past 15 % on each edge, a factor of two, swapped edges with equal sums, a garbled delay, a missing gate and a sense that disagrees with the library.
+With the range loads, the transistor-level chain is 3.0 % to 4.4 % slower than Liberty at every condition, so a path timed from Liberty alone would read about 4 % faster than f_path. The nominal pin capacitances understate the load and give 9 % to 11 %; the range loads add 5 % to 7 % to the Liberty sum. The command fails when either chain ratio (range loads) lies more than 15 % from 1, which a factor of two cannot pass. The rising and falling chain sums differ by only 1 %, because most edges alternate, so a swapped edge is caught gate by gate instead: with the launches swapped, the spread is five times larger, and the command fails unless the edges as measured fit better than swapped. ``tests/libcompare.test`` covers a chain just inside and just past 15 % on each edge, a factor of two, swapped edges with equal sums, a garbled delay, a missing gate, a sense that disagrees with the library, loads taken by edge from a pin whose rising and falling ranges differ in both orders of the two edges, and a hand look-up with range and nominal loads; ``tests/liberty.test`` covers a pin with ranges, one with edge values only, one with neither, a range of one value and a garbled range.
 
 At tt the flip-flop was also held to the typical Liberty tables at the bench's slews, outside the command, while the chain had 59 gates: clock-to-Q is 200.4 ps (rising Q) and 182.2 ps (falling Q) in Liberty against 191.3 ps and 170.3 ps here, and setup is 128.7 ps (rising data) and 131.5 ps (falling data) against 137.50 ps for both, whose brackets start at 131.25 ps.
 

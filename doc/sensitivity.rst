@@ -5,9 +5,11 @@ Nonaring sensitive delay cell study
 1 Delay cell
 ============
 
-The delay cell of the TRO is a 2:1 inverting multiplexer of four tri-state inverters that share the output Y: a nominal and a sensitive tri-state on D0, and the same pair on D1. Exactly one of the four is enabled. The nominal tri-state is ``tristate_inverter`` (Nonaring cell sheet). The study chooses a sensitive tri-state that is the same circuit at 56 % of the nominal width, all four devices at minimum length, so it is a weaker copy of the nominal tri-state. It is named ``weak_w028`` in the study and is drawn as ``tristate_sensitive`` (Nonaring cell sheet). Section 8 gives the reasons for the choice.
+The delay cell of the TRO is a 2:1 inverting multiplexer of four tri-state inverters that share the output Y: a nominal and a sensitive tri-state on D0, and the same pair on D1. Exactly one of the four is enabled. The nominal tri-state is ``tristate_inverter`` (Nonaring cell sheet). The sensitive tri-state is the same circuit at the same widths with its two input devices lengthened to 0.41 um; the enable devices stay at 0.13 um. It is named ``long_l041`` in the study and is drawn as ``tristate_sensitive`` (Nonaring cell sheet). Section 8 gives the reasons for the choice.
 
-The devices of the sensitive tri-state are listed below, in the order of ``netlist/tristate_inverter.spice``.
+The cells were first drawn with a stack and then with ``weak_w028``, a copy of the nominal tri-state at 56 % width. That choice was made on the larger S of the sensitive ring, which was the wrong criterion: the critical path is flatter than the nominal ring at every corner, so a variant that raises S moves the TRO away from its path (Nonaring design review, release 1 plan, finding DR-8). A tri-state narrowed at minimum length is also neither of the specification's two methods (stacking or channel length), so the width and weak families stay in this study as a measured comparison only and are not allowed.
+
+The devices of the sensitive tri-state are listed below, in the order of ``netlist/tristate_sensitive.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +23,24 @@ The devices of the sensitive tri-state are listed below, in the order of ``netli
      - nmid
      - A
      - VSS
-     - 0.28/0.13
+     - 0.5/0.41
    * - xmn2
      - Y
      - EN
      - nmid
-     - 0.28/0.13
+     - 0.5/0.13
    * - xmp1
      - pmid
      - A
      - VDD
-     - 0.56/0.13
+     - 1.0/0.41
    * - xmp2
      - Y
      - ENB
      - pmid
-     - 0.56/0.13
+     - 1.0/0.13
 
-The figures of the delay cell with this tri-state are summarized below. Each comes from a table of sections 4 to 8, which names its command.
+The figures of the delay cell with this tri-state are summarized below. Schematic figures come from ``tclsh bench/sensitivity/study.tcl report`` after ``tclsh bench/sensitivity/study.tcl run long_l041``; extracted figures come from ``signoff run signoff/tro.toml`` on the drawn cells (``build/signoff/tro/spec/values.csv``).
 
 .. list-table::
    :header-rows: 1
@@ -46,34 +48,25 @@ The figures of the delay cell with this tri-state are summarized below. Each com
    * - Figure
      - Value
      - Bound
-   * - Delay ratio r, five corners at their own supply
-     - 1.555 (ff) to 1.623 (ss)
-     - 1.5 to 2.5
-   * - Span at Sensitivity 7, base of 4 pairs
-     - 2.225 or more (least at ss)
+   * - Delay ratio r, extracted delay-cell ring of ``signoff run``, five corners
+     - 1.642 (fs) to 1.699 (sf)
+     - 1.5 to 2.5, and 1.722 or less for a span of 2.2 (DR-4)
+   * - Span at Sensitivity 7 from the extracted r, base of 4 pairs
+     - 2.206 or more (least at sf)
      - 2.2 or more (DR-4)
-   * - Span at Sensitivity 0
-     - 2.474
-     - 2.0 or more
-   * - S of the sensitive ring
-     - 1.838 to 1.921 /V
-     -
-   * - S of the nominal ring
-     - 1.799 to 1.867 /V
-     -
-   * - Gate area of the delay cell (sum of W x L)
-     - 1.217 um2
-     -
-   * - Idle cell current at ff, 1.32 V, 27 C
-     - 727 pA (D1 at the D0 level), 1086 pA (D1 at the other level)
-     -
+   * - ``pair_select`` on the extracted delay pair
+     - 1.314 (ff) to 1.478 (ss)
+     - 1.3 or more
+   * - Idle current of the 22 delay cells at ff, 1.32 V, 27 C
+     - 35.9 nA (D1 at the D0 level) to 46.1 nA (D1 at the other level)
+     - loop share 45 nA (plan section 4.6)
 
-The loop keeps its base of four pairs (k = 4 + L), since the span at Sensitivity 7 holds at every corner.
+The loop keeps its base of four pairs (k = 4 + L). The margins are small on both sides: r at sf is 0.023 below 1.722, and ``pair_select`` at ff is 0.014 above 1.3. Section 8 explains why no length gives more.
 
 2 Variants
 ==========
 
-Ten sensitive tri-states were simulated, in four families. Each is a single-threshold circuit of sg13_lv_nmos and sg13_lv_pmos, with the input devices next to the rail and the enable device next to Y on each side.
+Sixteen sensitive tri-states are in the study, in four families; the runs behind each table are named with it. Each is a single-threshold circuit of sg13_lv_nmos and sg13_lv_pmos, with the input devices next to the rail and the enable device next to Y on each side.
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +86,11 @@ Ten sensitive tri-states were simulated, in four families. Each is a single-thre
      - 0.75
      - 1.50
      - 0.13
-   * - long_l020, long_l026, long_l035
+   * - long_l020 to long_l050
      - input and enable device
      - 0.50
      - 1.00
-     - input 0.20, 0.26 or 0.35, enable 0.13
+     - input 0.20, 0.25, 0.26, 0.30, 0.35, 0.40, 0.41, 0.45 or 0.50, enable 0.13
    * - narrow_w025, narrow_w022, narrow_w020
      - input and enable device
      - input 0.25, 0.22 or 0.20, enable 0.50
@@ -723,7 +716,43 @@ The plan gives the loop 10 nA of standby at ff, 1.32 V and 27 C (finding F-1). T
 8 Choice
 ========
 
-The sensitive tri-state is weak_w028. Of the four variants that hold both bounds at every corner, it has the largest S of the sensitive ring at its least corner (1.838 /V at ff, against 1.780 for narrow_w022, 1.775 for stack and 1.419 for long_l035), and it does so at the least area. It also draws a quarter less idle current than the stack and loads a loop node least.
+The specification allows the sensitive variant to come from stacking or from channel length only, and the Sensitivity bus exists to make the TRO follow its critical path over the supply range. The path of the Nonaring critical-path replica (section 4) has S of 1.722 (ss) to 1.793 /V (fs), flatter than the nominal ring at every corner, so the sensitive cell must lower S. A stack leaves S near the nominal ring's and does not help. A longer input device lowers S, because the kit's LV devices have their highest threshold at minimum length.
+
+The choice was made on three figures, in this order.
+
+1. r on the extracted delay-cell ring of ``signoff run`` between 1.5 and 1.722 at every corner, so that the span at Sensitivity 7 stays at 2.2 or more (DR-4).
+2. The project's ``pair_select`` row (1.3 or more), which holds the single-edge delay of a delay pair with SENS high over SENS low.
+3. A Sensitivity code whose loop S lies within 0.03 /V of the path's S at every corner at Length 4 and 7 (section 12).
+
+The schematic r of the length family rises by about 0.027 for each 0.01 um (section 4, after ``tclsh bench/sensitivity/study.tcl run long_l025 long_l030 long_l035 long_l040 long_l045 long_l050``). On the extracted layout r came out about 0.02 below the schematic ring of nine, unlike the narrow cells, for which it rose by about 0.09. The drawn cell was built and run through ``signoff run signoff/tro.toml`` at four lengths, with these results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input length
+     - Extracted r, least to largest
+     - ``pair_select``, least
+     - Result
+   * - 0.35 um
+     - 1.492 (fs) to 1.542 (sf)
+     - 1.228 (ff)
+     - r below 1.5 at fs, ``pair_select`` below 1.3 at four corners
+   * - 0.40 um
+     - 1.617 (fs) to 1.672 (sf)
+     - 1.2997 (ff)
+     - ``pair_select`` below 1.3 at ff
+   * - 0.41 um
+     - 1.642 (fs) to 1.699 (sf)
+     - 1.314 (ff)
+     - holds every bound
+   * - 0.42 um
+     - 1.668 (fs) to 1.725 (sf)
+     - 1.329 (ff)
+     - r above 1.722 at sf
+
+0.41 um is the only length of these that holds both bounds, so it is chosen. The window is narrow because the cell's two edges are unequal: ``pair_select`` measures the falling output, for which the long NMOS input raises the delay by only 1.31 times at ff, while the rising output (turn delay) rises by 2.05 times. A longer NMOS input than PMOS input would even the two edges and widen the window; the generator draws the two stacks on separate poly, so that is possible, but it was not studied here and is listed as an open improvement in the closing note of issue 8.
+
+The loop S per code (section 12) was simulated for 0.35 um, where a code within 0.022 /V of the path's S exists at every corner at Length 4 and 7, with the residual at most 0.53 % of frequency. It was not yet simulated for 0.41 um; there the ring study's estimate of the loop S at Length 7 (section 5) lies 0.03 to 0.04 /V lower at Sensitivity 7 and equal at Sensitivity 0, so the codes still bracket the path, but the nearest code and residual at 0.41 um stay to be run (``signoff/pending``, ``nonaring:study:loop_sensitivity``).
 
 The other variants were not chosen for the reasons below.
 
@@ -732,22 +761,16 @@ The other variants were not chosen for the reasons below.
 
    * - Variant
      - Reason
-   * - stack
-     - holds the bounds with the tightest r, but S is that of the nominal cell, its gate area is 2.7 times that of weak_w028, and the stack adds 0.31 um per tri-state
-   * - stack_w15
-     - r near 1.15, below the bound, and taller than the template
-   * - long_l020, long_l026
-     - r below 1.5
-   * - long_l035
-     - holds the bounds, but lowers S by 0.31 to 0.37 /V
-   * - narrow_w025, narrow_w022, narrow_w020
-     - w025 falls below r = 1.5 at ff and w020 below a span of 2.2 at ss. w022 holds both, with a lower S than weak_w028, and cannot be drawn by one generator stack
-   * - weak_w030
-     - r of 1.482 at ff, below the bound
-
-Note that weak_w028 has the widest spread of r among the four that hold (1.555 to 1.623), so its margins are 0.055 to the lower bound at ff and 0.025 in span at ss. Its 0.28 um NMOS has about 1.3 times the threshold mismatch of the 0.5 um nominal device, which the mismatch row at Length 4 and Sensitivity 4 must confirm.
-
-The cells were first drawn with the stack, so the choice was a change. ``tristate_sensitive`` was drawn again at NMOS 0.28 um and PMOS 0.56 um, on the template of the nominal widths inside the delay cell so that its rails stay in line. On the extracted layout r rises by about 0.09, to 1.643 (ff) to 1.716 (ss) in the delay-cell ring of ``signoff run`` (Nonaring cell sheet, section 4.2), which leaves a span of 2.2015 at ss. The nominal cell became faster, because the sensitive inputs load each node less, and the path depth was chosen again from the extracted ring (Nonaring critical-path replica, section 3). The span and mismatch rows will be run on these cells once the TRO exists.
+   * - stack, stack_w15
+     - S of the nominal cell, so the codes cannot reach the path's S; stack_w15 also has r near 1.15
+   * - long_l020 to long_l035
+     - schematic r below 1.6, and extracted r below 1.5 at fs at 0.35 um
+   * - long_l040
+     - ``pair_select`` 1.2997 at ff on the extracted pair
+   * - long_l045, long_l050
+     - schematic r above 1.722 at every corner
+   * - narrow and weak families
+     - narrowing alone is neither of the specification's methods, so they are not allowed; they raise S, away from the path
 
 9 Frequency plan
 ================
@@ -1005,3 +1028,700 @@ The cost of the weak_w028 rings at ss, 1.08 V is given below, from ``tclsh bench
      - 2.03
 
 The nine-cell rings of every variant cost 0.54 to 0.72 s per simulated ns at ss, and the 23-cell ring 2.03 s per ns. The full study (260 nine-cell rings, 5 mixed rings and 6 operating points) took 15,000 core-seconds, about 83 minutes on three cores.
+
+12 Length family and loop S per code
+====================================
+
+12.1 Rings
+----------
+
+The length family was added for design review finding DR-8 and run with ``tclsh bench/sensitivity/study.tcl run -jobs 7 long_l025 long_l030 long_l035 long_l040 long_l045 long_l050``, then ``tclsh bench/sensitivity/study.tcl run -jobs 2 -corners ff`` for the same variants after the ff delay ceiling was raised from 0.20 to 0.24 ns (the nominal ring of long_l050 at ff, 1.08 V had not completed its measured periods), and ``tclsh bench/sensitivity/study.tcl run -jobs 3 long_l041``. The tables below are the length rows of ``tclsh bench/sensitivity/study.tcl report`` after those runs. The tables of sections 4 to 7 and 9 to 11 come from the first run of the study, before this family, whose logs were not kept; they were not run again here.
+
+Bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Least r
+     - Largest r
+     - Least span at Sensitivity 7
+     - Base of 4 pairs
+     - Base of 3 pairs
+   * - long_l025
+     - 1.272 (fs)
+     - 1.309 (sf)
+     - 2.324 (sf)
+     - fails
+     - fails
+   * - long_l030
+     - 1.388 (fs)
+     - 1.432 (sf)
+     - 2.281 (sf)
+     - fails
+     - fails
+   * - long_l035
+     - 1.512 (fs)
+     - 1.561 (sf)
+     - 2.241 (sf)
+     - holds
+     - holds
+   * - long_l040
+     - 1.639 (fs)
+     - 1.695 (sf)
+     - 2.207 (sf)
+     - holds
+     - holds
+   * - long_l041
+     - 1.665 (fs)
+     - 1.722 (sf)
+     - 2.200 (sf)
+     - holds
+     - holds
+   * - long_l045
+     - 1.770 (fs)
+     - 1.831 (sf)
+     - 2.176 (sf)
+     - fails
+     - holds
+   * - long_l050
+     - 1.903 (fs)
+     - 1.970 (sf)
+     - 2.148 (sf)
+     - fails
+     - holds
+
+Delay ratio r.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - long_l025
+     - 1.290
+     - 1.288
+     - 1.305
+     - 1.309
+     - 1.272
+   * - long_l030
+     - 1.410
+     - 1.413
+     - 1.425
+     - 1.432
+     - 1.388
+   * - long_l035
+     - 1.536
+     - 1.546
+     - 1.552
+     - 1.561
+     - 1.512
+   * - long_l040
+     - 1.666
+     - 1.682
+     - 1.682
+     - 1.695
+     - 1.639
+   * - long_l041
+     - 1.693
+     - 1.710
+     - 1.709
+     - 1.722
+     - 1.665
+   * - long_l045
+     - 1.800
+     - 1.821
+     - 1.816
+     - 1.831
+     - 1.770
+   * - long_l050
+     - 1.936
+     - 1.963
+     - 1.953
+     - 1.970
+     - 1.903
+
+Span at Sensitivity 7, base of 4 pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - long_l025
+     - 2.332
+     - 2.333
+     - 2.326
+     - 2.324
+     - 2.339
+   * - long_l030
+     - 2.288
+     - 2.287
+     - 2.283
+     - 2.281
+     - 2.295
+   * - long_l035
+     - 2.249
+     - 2.246
+     - 2.244
+     - 2.241
+     - 2.256
+   * - long_l040
+     - 2.214
+     - 2.210
+     - 2.210
+     - 2.207
+     - 2.220
+   * - long_l041
+     - 2.207
+     - 2.203
+     - 2.203
+     - 2.200
+     - 2.214
+   * - long_l045
+     - 2.182
+     - 2.178
+     - 2.179
+     - 2.176
+     - 2.189
+   * - long_l050
+     - 2.155
+     - 2.150
+     - 2.152
+     - 2.148
+     - 2.161
+
+S of the nominal and the sensitive ring, 1/V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - long_l025
+     - 1.822 / 1.575
+     - 1.785 / 1.552
+     - 1.796 / 1.525
+     - 1.848 / 1.583
+     - 1.823 / 1.585
+   * - long_l030
+     - 1.816 / 1.521
+     - 1.780 / 1.502
+     - 1.790 / 1.466
+     - 1.842 / 1.525
+     - 1.817 / 1.533
+   * - long_l035
+     - 1.811 / 1.478
+     - 1.775 / 1.462
+     - 1.786 / 1.419
+     - 1.837 / 1.479
+     - 1.813 / 1.493
+   * - long_l040
+     - 1.808 / 1.443
+     - 1.773 / 1.430
+     - 1.784 / 1.381
+     - 1.835 / 1.442
+     - 1.810 / 1.460
+   * - long_l041
+     - 1.807 / 1.436
+     - 1.772 / 1.424
+     - 1.784 / 1.374
+     - 1.834 / 1.435
+     - 1.809 / 1.454
+   * - long_l045
+     - 1.806 / 1.413
+     - 1.771 / 1.403
+     - 1.783 / 1.349
+     - 1.833 / 1.411
+     - 1.808 / 1.432
+   * - long_l050
+     - 1.805 / 1.388
+     - 1.770 / 1.380
+     - 1.782 / 1.322
+     - 1.832 / 1.384
+     - 1.807 / 1.408
+
+S of the Length 7 loop at Sensitivity 0 and 7, 1/V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - long_l025
+     - 1.822 / 1.661
+     - 1.785 / 1.631
+     - 1.796 / 1.620
+     - 1.848 / 1.674
+     - 1.823 / 1.668
+   * - long_l030
+     - 1.816 / 1.617
+     - 1.780 / 1.590
+     - 1.790 / 1.573
+     - 1.842 / 1.627
+     - 1.817 / 1.627
+   * - long_l035
+     - 1.811 / 1.580
+     - 1.775 / 1.555
+     - 1.786 / 1.534
+     - 1.837 / 1.588
+     - 1.813 / 1.592
+   * - long_l040
+     - 1.808 / 1.549
+     - 1.773 / 1.526
+     - 1.784 / 1.501
+     - 1.835 / 1.555
+     - 1.810 / 1.562
+   * - long_l041
+     - 1.807 / 1.543
+     - 1.772 / 1.520
+     - 1.784 / 1.495
+     - 1.834 / 1.549
+     - 1.809 / 1.557
+   * - long_l045
+     - 1.806 / 1.521
+     - 1.771 / 1.500
+     - 1.783 / 1.471
+     - 1.833 / 1.525
+     - 1.808 / 1.536
+   * - long_l050
+     - 1.805 / 1.497
+     - 1.770 / 1.476
+     - 1.782 / 1.445
+     - 1.832 / 1.499
+     - 1.807 / 1.513
+
+Idle cell current in pA, and 22 cells at ff_27c in nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - ff_27c
+     - ff_27c, D1 other
+     - 22 cells
+   * - long_l025
+     - 175
+     - 854
+     - 469
+     - 229
+     - 261
+     - 1156
+     - 1617
+     - 25.4 to 35.6
+   * - long_l030
+     - 204
+     - 942
+     - 544
+     - 242
+     - 319
+     - 1300
+     - 1762
+     - 28.6 to 38.8
+   * - long_l035
+     - 231
+     - 1015
+     - 614
+     - 256
+     - 371
+     - 1459
+     - 1922
+     - 32.1 to 42.3
+   * - long_l040
+     - 256
+     - 1074
+     - 682
+     - 269
+     - 418
+     - 1606
+     - 2069
+     - 35.3 to 45.5
+   * - long_l041
+     - 261
+     - 1084
+     - 696
+     - 272
+     - 427
+     - 1633
+     - 2097
+     - 35.9 to 46.1
+   * - long_l045
+     - 280
+     - 1120
+     - 748
+     - 282
+     - 461
+     - 1741
+     - 2204
+     - 38.3 to 48.5
+   * - long_l050
+     - 303
+     - 1157
+     - 812
+     - 296
+     - 501
+     - 1868
+     - 2331
+     - 41.1 to 51.3
+
+Gate area, um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Sensitive tri-state
+     - Delay cell
+   * - long_l025
+     - 0.570
+     - 1.920
+   * - long_l030
+     - 0.645
+     - 2.070
+   * - long_l035
+     - 0.720
+     - 2.220
+   * - long_l040
+     - 0.795
+     - 2.370
+   * - long_l041
+     - 0.810
+     - 2.400
+   * - long_l045
+     - 0.870
+     - 2.520
+   * - long_l050
+     - 0.945
+     - 2.670
+
+12.2 Loop S per Sensitivity code
+--------------------------------
+
+The loop S is measured on the schematic loop (start-up NAND and eleven delay pairs, ideal sources for ACT, TURN and SENS of each pair), not on a ring, because the load alone moves a ring's S by up to 0.035 /V (design review DR-10). ``tclsh bench/loop/loop_sensitivity.tcl run -jobs 5 long_l035`` runs it at Length 4 and 7, Sensitivity 0 to 7, 1.08 V and 1.32 V, at the five corners (160 runs, one folder each under ``build/loop_sensitivity/``). Codes are held for the whole run and EN rises at 1 ns from the loop at rest, so no code changes while EN is high (case C-1). The time step is capped at 20 ps, because the simulator's own step control reports the loop frequency about 15 % low (plan section 9.5); on the tt, 1.32 V, Length 4, Sensitivity 0 deck a 10 ps cap moved the frequency by 0.11 % and a 50 ps cap by 0.85 %. One period is left to settle and two are measured at F0; on that deck the first five periods after EN were equal within 0.01 %. The runs took 56 to 130 s each with five at once on eight cores.
+
+Sensitivity code s makes pairs 1 to s sensitive. The path's S comes from the f_path pairs of the Nonaring critical-path replica (section 4). The residual is the S difference times 0.24 V, in per cent of frequency. The tables are the output of ``tclsh bench/loop/loop_sensitivity.tcl report long_l035``.
+
+S of the loop in 1/V at Length 4, long_l035, per Sensitivity code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path
+     - S0
+     - S1
+     - S2
+     - S3
+     - S4
+     - S5
+     - S6
+     - S7
+   * - tt
+     - 1.772
+     - 1.828
+     - 1.787
+     - 1.737
+     - 1.690
+     - 1.648
+     - 1.610
+     - 1.576
+     - 1.545
+   * - ss
+     - 1.722
+     - 1.798
+     - 1.762
+     - 1.712
+     - 1.667
+     - 1.627
+     - 1.591
+     - 1.559
+     - 1.530
+   * - ff
+     - 1.751
+     - 1.793
+     - 1.747
+     - 1.693
+     - 1.643
+     - 1.598
+     - 1.557
+     - 1.519
+     - 1.485
+   * - sf
+     - 1.777
+     - 1.855
+     - 1.810
+     - 1.755
+     - 1.705
+     - 1.660
+     - 1.619
+     - 1.583
+     - 1.549
+   * - fs
+     - 1.793
+     - 1.826
+     - 1.789
+     - 1.741
+     - 1.696
+     - 1.657
+     - 1.620
+     - 1.587
+     - 1.557
+
+S of the loop in 1/V at Length 7, long_l035, per Sensitivity code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path
+     - S0
+     - S1
+     - S2
+     - S3
+     - S4
+     - S5
+     - S6
+     - S7
+   * - tt
+     - 1.772
+     - 1.829
+     - 1.799
+     - 1.760
+     - 1.723
+     - 1.689
+     - 1.658
+     - 1.628
+     - 1.601
+   * - ss
+     - 1.722
+     - 1.800
+     - 1.773
+     - 1.734
+     - 1.698
+     - 1.666
+     - 1.636
+     - 1.608
+     - 1.583
+   * - ff
+     - 1.751
+     - 1.794
+     - 1.760
+     - 1.718
+     - 1.679
+     - 1.642
+     - 1.608
+     - 1.577
+     - 1.547
+   * - sf
+     - 1.777
+     - 1.856
+     - 1.822
+     - 1.780
+     - 1.740
+     - 1.703
+     - 1.670
+     - 1.639
+     - 1.610
+   * - fs
+     - 1.793
+     - 1.828
+     - 1.800
+     - 1.763
+     - 1.728
+     - 1.695
+     - 1.665
+     - 1.637
+     - 1.611
+
+Nearest code, long_l035.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Length
+     - Path S
+     - Nearest code
+     - Loop S
+     - Difference
+     - Residual %
+     - Bracketed
+   * - tt
+     - 4
+     - 1.772
+     - 1
+     - 1.787
+     - +0.015
+     - 0.37
+     - yes
+   * - ss
+     - 4
+     - 1.722
+     - 2
+     - 1.712
+     - -0.010
+     - 0.24
+     - yes
+   * - ff
+     - 4
+     - 1.751
+     - 1
+     - 1.747
+     - -0.004
+     - 0.09
+     - yes
+   * - sf
+     - 4
+     - 1.777
+     - 2
+     - 1.755
+     - -0.022
+     - 0.53
+     - yes
+   * - fs
+     - 4
+     - 1.793
+     - 1
+     - 1.789
+     - -0.004
+     - 0.10
+     - yes
+   * - tt
+     - 7
+     - 1.772
+     - 2
+     - 1.760
+     - -0.012
+     - 0.30
+     - yes
+   * - ss
+     - 7
+     - 1.722
+     - 2
+     - 1.734
+     - +0.012
+     - 0.29
+     - yes
+   * - ff
+     - 7
+     - 1.751
+     - 1
+     - 1.760
+     - +0.009
+     - 0.22
+     - yes
+   * - sf
+     - 7
+     - 1.777
+     - 2
+     - 1.780
+     - +0.003
+     - 0.07
+     - yes
+   * - fs
+     - 7
+     - 1.793
+     - 1
+     - 1.800
+     - +0.007
+     - 0.16
+     - yes
+
+Loop frequency in MHz, long_l035.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Length
+     - 1.08 V S0
+     - 1.08 V S7
+     - 1.32 V S0
+     - 1.32 V S7
+   * - tt
+     - 4
+     - 119.93
+     - 86.42
+     - 185.97
+     - 125.21
+   * - tt
+     - 7
+     - 88.83
+     - 68.99
+     - 137.79
+     - 101.32
+   * - ss
+     - 4
+     - 94.32
+     - 65.23
+     - 145.21
+     - 94.17
+   * - ss
+     - 7
+     - 69.81
+     - 52.46
+     - 107.53
+     - 76.71
+   * - ff
+     - 4
+     - 151.41
+     - 112.05
+     - 232.82
+     - 160.02
+   * - ff
+     - 7
+     - 112.21
+     - 89.01
+     - 172.61
+     - 129.03
+   * - sf
+     - 4
+     - 120.78
+     - 86.15
+     - 188.49
+     - 124.95
+   * - sf
+     - 7
+     - 89.47
+     - 68.92
+     - 139.68
+     - 101.42
+   * - fs
+     - 4
+     - 118.42
+     - 86.31
+     - 183.56
+     - 125.41
+   * - fs
+     - 7
+     - 87.69
+     - 68.73
+     - 135.99
+     - 101.19
+
+At every corner and at both Lengths the codes bracket the path's S, and the nearest code lies within 0.022 /V of it, so the 0.03 /V criterion holds for 0.35 um input devices. The nearest code is 1 or 2 everywhere: the path is only a little flatter than the nominal loop, so a few sensitive pairs suffice, and codes 3 to 7 move the loop below the path's S. The ring estimate of section 12.1 gives the Length 7 loop S at Sensitivity 0 and 7 within 0.02 /V of the loop runs (for example 1.811 and 1.580 against 1.829 and 1.601 at tt), which checks the loop runs against a second simulation.
+
+The chosen 0.41 um cell is not yet run in the loop. Its ring estimate keeps S at Sensitivity 0 and lowers S at Sensitivity 7 by 0.03 to 0.04 /V against 0.35 um, so the codes still bracket the path, but its nearest codes and residuals stay open (``nonaring:study:loop_sensitivity`` in ``signoff/pending``).
+
+``tests/loop_sensitivity.test`` covers the code levels, the path S and the code S against hand figures, the nearest code and the bracket in both orders and at a tie, a target just past either end, the residual, the deck's step cap, stop time and renamed variant, a missing ring log, a missing corner, a length outside the models' range of 0.13 to 10 um (the kit's KLayout device parameters), a width below 0.15 um, a garbled size, and run logs with a failed measure, a garbled, missing or negative frequency and a simulator error.

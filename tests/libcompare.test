@@ -41,6 +41,32 @@ test timing-hand "gate delays match a hand look-up, with the output edge followi
     near [libcompare::chain_timing $small $inverters rise 0.1] {0.025 0.055}
 } -result ok
 
+# small_load A: rise range 0.002 to 0.004 pF, fall range 0.001 to 0.006 pF
+test loads-by-edge "each output takes the range end of its own edge, in both orders" -body {
+    set gates {{small_inv A Y negative {}} {small_load A X positive {}}}
+    list [near [libcompare::loads $small $gates {rise fall} range] {0.007 0.006}] \
+         [near [libcompare::loads $small $gates {fall rise} range] {0.009 0.006}] \
+         [near [libcompare::loads $small $gates {fall rise} nominal] {0.006 0.006}]
+} -result {ok ok ok}
+
+test loads-count "edges that do not match the gates fail" -body {
+    failure {libcompare::loads $small $inverters {rise} range}
+} -result "libcompare: 1 edges for 2 gates"
+
+test loads-mode "an unknown load mode fails" -body {
+    failure {libcompare::loads $small $inverters {rise fall} typical}
+} -result "libcompare: load mode 'typical' is not range or nominal"
+
+test timing-range-hand "range loads match a hand look-up for each launched edge" -body {
+    set saved $::chain::load
+    set ::chain::load {small_load A X}
+    set result [list [near [libcompare::chain_timing $small $inverters rise 0.1] {0.04 0.075}] \
+                     [near [libcompare::chain_timing $small $inverters fall 0.1] {0.08 0.025}] \
+                     [near [libcompare::chain_timing $small $inverters rise 0.1 nominal] {0.025 0.055}]]
+    set ::chain::load $saved
+    set result
+} -result {ok ok ok}
+
 test timing-sense "a gate whose stated sense disagrees with the library fails" -body {
     failure {libcompare::chain_timing $small {{small_inv A Y positive {}}} rise 0.1}
 } -result "libcompare: small_inv A to Y is negative_unate in the library, not positive"

@@ -52,6 +52,36 @@ test capacitance "pin capacitance is read" -body {
     liberty::capacitance $small small_inv A
 } -result 0.002
 
+test edge-capacitance-range "a max-delay load is the upper end of the edge's range, rise and fall apart" -body {
+    list [liberty::edge_capacitance $small small_load A rise] \
+         [liberty::edge_capacitance $small small_load A fall]
+} -result {0.004 0.006}
+
+test edge-capacitance-plain "a pin without ranges or edge values gives its capacitance for both edges" -body {
+    list [liberty::edge_capacitance $small small_load B rise] \
+         [liberty::edge_capacitance $small small_load B fall]
+} -result {0.003 0.003}
+
+test edge-capacitance-edge "a pin with edge values and no range gives the edge's value" -body {
+    list [liberty::edge_capacitance $small small_load C rise] \
+         [liberty::edge_capacitance $small small_load C fall]
+} -result {0.0025 0.0035}
+
+test edge-capacitance-short "a range of one value fails" -body {
+    catch {liberty::edge_capacitance $small small_load D rise} message
+    set message
+} -result "liberty: rise_capacitance_range of small_load/D has 1 values, not 2"
+
+test edge-capacitance-garbled "a range that is not a number fails" -body {
+    catch {liberty::edge_capacitance $small small_load E fall} message
+    set message
+} -result "liberty: fall_capacitance_range of small_load/E is not a number: '0.0x4'"
+
+test edge-capacitance-no-edge "an edge that is neither rise nor fall fails" -body {
+    catch {liberty::edge_capacitance $small small_load A high} message
+    set message
+} -result "liberty: edge 'high' is not rise or fall"
+
 # ------------------------------------------------------------------------------
 # Arc choice
 # ------------------------------------------------------------------------------

@@ -31,19 +31,51 @@ proc libcompare::levels {tied} {
     return $levels
 }
 
-# Load on each gate output: the next path input (or the capturing D) and one
-# load gate input, in pF
-proc libcompare::loads {library gates} {
+# Load in pF on one gate output whose edge is given: the next path input (or
+# the capturing D) and one load gate input. The mode "range" takes each pin's
+# load as static timing does for a max-delay path (liberty::edge_capacitance);
+# "nominal" takes the pins' capacitance.
+proc libcompare::output_load {library next edge mode} {
     lassign $::chain::load load_cell load_input
-    lassign $::chain::flop flop - data
-    set extra [liberty::capacitance $library $load_cell $load_input]
-    set loads {}
-    foreach gate [lrange $gates 1 end] {
-        lassign $gate cell input
-        lappend loads [expr {[liberty::capacitance $library $cell $input] + $extra}]
+    lassign $next cell input
+    switch -- $mode {
+        range {
+            return [expr {[liberty::edge_capacitance $library $cell $input $edge]
+                          + [liberty::edge_capacitance $library $load_cell $load_input $edge]}]
+        }
+        nominal {
+            return [expr {[liberty::capacitance $library $cell $input]
+                          + [liberty::capacitance $library $load_cell $load_input]}]
+        }
+        default {
+            error "libcompare: load mode '$mode' is not range or nominal"
+        }
     }
-    lappend loads [expr {[liberty::capacitance $library $flop $data] + $extra}]
+}
+
+# Loads on each gate output for the given output edges, one a gate
+proc libcompare::loads {library gates edges mode} {
+    lassign $::chain::flop flop - data
+    if {[llength $edges] != [llength $gates]} {
+        error "libcompare: [llength $edges] edges for [llength $gates] gates"
+    }
+    set loads {}
+    foreach next [concat [lrange $gates 1 end] [list [list $flop $data]]] edge $edges {
+        lappend loads [output_load $library $next $edge $mode]
+    }
     return $loads
+}
+
+# Output edge of each gate for a launched edge; each negative gate inverts it
+proc libcompare::output_edges {gates edge} {
+    set edges {}
+    foreach gate $gates {
+        if {[lindex $gate 3] eq "negative"} {
+            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        }
+        lappend edges $edge
+    }
+    return $edges
 }
 
 # Gates of the chain from the launching flip-flop, as in chain.tcl
@@ -59,18 +91,16 @@ proc libcompare::gates {depth} {
 # Delay in ns of each gate for a launched edge (rise or fall) entering with
 # the given 20-80 % slew. Each arc's sense is held to the one chain.tcl
 # states, so a description that disagrees with the library fails.
-proc libcompare::chain_timing {library gates edge slew} {
-    set loads [loads $library $gates]
+proc libcompare::chain_timing {library gates edge slew {mode range}} {
+    set edges [output_edges $gates $edge]
+    set loads [loads $library $gates $edges $mode]
     set delays {}
-    foreach gate $gates load $loads {
+    foreach gate $gates load $loads edge $edges {
         lassign $gate cell input output sense tied
         set arc [liberty::arc $library $cell $output $input [levels $tied]]
         set library_sense [liberty::attribute $arc timing_sense]
         if {$library_sense ne "${sense}_unate"} {
             error "libcompare: $cell $input to $output is $library_sense in the library, not $sense"
-        }
-        if {$sense eq "negative"} {
-            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
         }
         lappend delays [liberty::lookup [liberty::table $arc cell_$edge] $slew $load]
         set slew [liberty::lookup [liberty::table $arc ${edge}_transition] $slew $load]
@@ -79,10 +109,10 @@ proc libcompare::chain_timing {library gates edge slew} {
 }
 
 # Q slew of the launching flip-flop for a clock ramp of the given 20-80 % slew
-proc libcompare::launch_slew {library gates edge clock_slew} {
+proc libcompare::launch_slew {library gates edge clock_slew {mode range}} {
     lassign $::chain::flop flop clock - output
     set arc [liberty::arc $library $flop $output $clock]
-    set load [lindex [loads $library [linsert $gates 0 [list $flop $clock $output positive {}]]] 0]
+    set load [output_load $library [lindex $gates 0] $edge $mode]
     return [liberty::lookup [liberty::table $arc ${edge}_transition] $clock_slew $load]
 }
 
@@ -183,6 +213,15 @@ proc libcompare::main {arguments} {
     variable corners
     variable tolerance
     set chosen [expr {[llength $arguments] ? $arguments : {typical slow fast}}]
+    set names {}
+    foreach {name - - - -} $corners {
+        lappend names $name
+    }
+    foreach name $chosen {
+        if {$name ni $names} {
+            error "libcompare: no Liberty corner '$name'; the corners are typical, slow and fast"
+        }
+    }
     set lib_dir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     set gates [gates $::chain::depth]
     set clock_slew [expr {0.6 * $::fpath::ramp}]
@@ -192,17 +231,24 @@ proc libcompare::main {arguments} {
             continue
         }
         set library [liberty::read [file join $lib_dir $file]]
-        set library_ns [dict create]
+        set range_ns [dict create]
+        set nominal_ns [dict create]
         foreach edge {rise fall} {
-            set slew [launch_slew $library $gates $edge $clock_slew]
-            dict set library_ns $edge [chain_timing $library $gates $edge $slew]
+            foreach mode {range nominal} {
+                set slew [launch_slew $library $gates $edge $clock_slew $mode]
+                dict set ${mode}_ns $edge [chain_timing $library $gates $edge $slew $mode]
+            }
         }
+        set library_ns $range_ns
         set simulated [simulate $process $vdd $temp]
         set result [judge $simulated $library_ns]
         foreach edge {rise fall} {
-            puts [format "%-8s %s launch  simulated %7.1f ps  Liberty %7.1f ps  ratio %.3f" $name $edge \
+            puts [format "%-8s %s launch  simulated %7.1f ps  Liberty %7.1f ps  ratio %.3f  (nominal pin loads %7.1f ps, ratio %.3f)" \
+                      $name $edge \
                       [expr {1000 * [sum [dict get $simulated $edge]]}] \
-                      [expr {1000 * [sum [dict get $library_ns $edge]]}] [dict get $result $edge]]
+                      [expr {1000 * [sum [dict get $library_ns $edge]]}] [dict get $result $edge] \
+                      [expr {1000 * [sum [dict get $nominal_ns $edge]]}] \
+                      [expr {[sum [dict get $simulated $edge]] / [sum [dict get $nominal_ns $edge]]}]]
         }
         puts [format "%-8s gate spread %.3f as measured, %.3f with the edges swapped" $name \
                   [dict get $result spread] [dict get $result swapped]]

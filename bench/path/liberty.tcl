@@ -206,6 +206,34 @@ proc liberty::capacitance {library cell_name pin_name} {
     return [number $value "capacitance of $cell_name/$pin_name"]
 }
 
+# Load of an input pin for a max-delay path, for an edge (rise or fall) at that
+# pin: the upper end of the edge's capacitance range where the library gives
+# one, else the edge's own capacitance, else the pin's capacitance
+proc liberty::edge_capacitance {library cell_name pin_name edge} {
+    if {$edge ni {rise fall}} {
+        error "liberty: edge '$edge' is not rise or fall"
+    }
+    set pin [pin [cell $library $cell_name] $pin_name]
+    set what "${edge}_capacitance_range of $cell_name/$pin_name"
+    if {[dict exists $pin attributes ${edge}_capacitance_range]} {
+        set range [attribute $pin ${edge}_capacitance_range]
+        if {[llength $range] != 2} {
+            error "liberty: $what has [llength $range] values, not 2"
+        }
+        lassign $range low high
+        set low [number $low $what]
+        set high [number $high $what]
+        if {$low > $high} {
+            error "liberty: $what runs from $low down to $high"
+        }
+        return $high
+    }
+    if {[dict exists $pin attributes ${edge}_capacitance]} {
+        return [number [attribute $pin ${edge}_capacitance] "${edge}_capacitance of $cell_name/$pin_name"]
+    }
+    return [capacitance $library $cell_name $pin_name]
+}
+
 # Timing arc from a related pin to an output. Where the library splits the arc
 # by a when condition, the one that holds for the given side-input levels is
 # taken; otherwise the arc with no condition.

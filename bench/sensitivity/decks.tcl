@@ -14,8 +14,14 @@ namespace eval sensitivity {
         stack       3      0.50      1.00      0.13     0.50       1.00
         stack_w15   3      0.75      1.50      0.13     0.75       1.50
         long_l020   2      0.50      1.00      0.20     0.50       1.00
+        long_l025   2      0.50      1.00      0.25     0.50       1.00
         long_l026   2      0.50      1.00      0.26     0.50       1.00
+        long_l030   2      0.50      1.00      0.30     0.50       1.00
         long_l035   2      0.50      1.00      0.35     0.50       1.00
+        long_l040   2      0.50      1.00      0.40     0.50       1.00
+        long_l041   2      0.50      1.00      0.41     0.50       1.00
+        long_l045   2      0.50      1.00      0.45     0.50       1.00
+        long_l050   2      0.50      1.00      0.50     0.50       1.00
         narrow_w025 2      0.25      0.50      0.13     0.50       1.00
         narrow_w022 2      0.22      0.44      0.13     0.50       1.00
         narrow_w020 2      0.20      0.40      0.13     0.50       1.00
@@ -33,10 +39,18 @@ namespace eval sensitivity {
     }
     variable own_supply {tt 1.20 ss 1.08 ff 1.32 sf 1.20 fs 1.20}
 
+    # sg13_lv_nmos and sg13_lv_pmos length range and least width in um, as the
+    # kit's KLayout device parameters give them (nmos_minL, nmos_maxL,
+    # nmos_minW and the pmos ones)
+    variable length_range {0.13 10.0}
+    variable width_min    0.15
+
     # Rough nominal cell delay in ns, which sets the stop time. A ring up to
     # about 1.25 times slower (3.75 times for a sensitive ring) still completes
-    # its measured periods, and a slower one fails its measure.
-    variable delay_ceiling {tt 0.26 ss 0.33 ff 0.20 sf 0.27 fs 0.26}
+    # its measured periods, and a slower one fails its measure. At ff the
+    # nominal ring of long_l050 at 1.08 V, loaded by 0.5 um input gates, did
+    # not complete with 0.20 ns.
+    variable delay_ceiling {tt 0.26 ss 0.33 ff 0.24 sf 0.27 fs 0.26}
     variable sensitive_ceiling 3.0
 
     # Leakage conditions: the five corners at their own supply, and ff at
@@ -59,11 +73,32 @@ proc sensitivity::variant {name} {
     variable variants
     foreach {variant depth wn wp l wn_enable wp_enable} $variants {
         if {$variant eq $name} {
+            check_size $name l $l
+            foreach key {wn wp wn_enable wp_enable} {
+                check_size $name $key [set $key]
+            }
             return [dict create name $name depth $depth wn $wn wp $wp l $l \
                         wn_enable $wn_enable wp_enable $wp_enable]
         }
     }
     error "sensitivity: no variant named $name"
+}
+
+# Lengths within the LV models' range, widths at or above one finger
+proc sensitivity::check_size {name key value} {
+    variable length_range
+    variable width_min
+    if {![string is double -strict $value]} {
+        error "sensitivity: $name: $key '$value' is not a number"
+    }
+    if {$key eq "l"} {
+        lassign $length_range low high
+        if {$value < $low || $value > $high} {
+            error "sensitivity: $name: length $value um is outside the model range $low to $high um"
+        }
+    } elseif {$value < $width_min} {
+        error "sensitivity: $name: $key $value um is below the $width_min um minimum width"
+    }
 }
 
 proc sensitivity::variant_names {} {

@@ -17,7 +17,7 @@ proc write_file {path text} {
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-proc write_decks {variants} {
+proc write_decks {variants {corners ""}} {
     global root folder
     file mkdir $folder
     write_file [file join $folder .spiceinit] [sensitivity::spiceinit]
@@ -32,6 +32,9 @@ proc write_decks {variants} {
     # Own supplies first, so that r is known early
     foreach own {1 0} {
         foreach {corner - - supplies} $sensitivity::corners {
+            if {[llength $corners] && $corner ni $corners} {
+                continue
+            }
             foreach vdd $supplies {
                 if {($vdd == [dict get $sensitivity::own_supply $corner]) != $own} {
                     continue
@@ -238,7 +241,7 @@ proc report {} {
         if {[catch {sensitivity::choose $all $key} choice]} {
             puts "Choice with $key: $choice\n"
         } else {
-            puts [format "Choice with %s: %s, least S of the sensitive ring %.3f /V\n" $key {*}$choice]
+            puts [format "Largest least S of the sensitive ring with %s: %s, %.3f /V (the first criterion, superseded by design review DR-8; not the choice)\n" $key {*}$choice]
             if {$chosen eq ""} {
                 set chosen [lindex $choice 0]
             }
@@ -377,13 +380,29 @@ set command [lindex $argv 0]
 switch -- $command {
     run {
         set variants [lrange $argv 1 end]
+        if {[lindex $variants 0] eq "-jobs"} {
+            set jobs_max [lindex $variants 1]
+            set variants [lrange $variants 2 end]
+            if {![string is integer -strict $jobs_max] || $jobs_max < 1} {
+                puts stderr "study: -jobs takes a whole number of 1 or more"
+                exit 1
+            }
+        }
+        set corners {}
+        if {[lindex $variants 0] eq "-corners"} {
+            set corners [split [lindex $variants 1] ,]
+            set variants [lrange $variants 2 end]
+            foreach corner $corners {
+                sensitivity::corner $corner
+            }
+        }
         if {![llength $variants]} {
             set variants [sensitivity::variant_names]
         }
         foreach variant $variants {
             sensitivity::variant $variant
         }
-        run_all [write_decks $variants]
+        run_all [write_decks $variants $corners]
     }
     mixed {
         set variant [lindex $argv 1]
@@ -398,7 +417,7 @@ switch -- $command {
         report
     }
     default {
-        puts stderr "usage: tclsh bench/sensitivity/study.tcl run ?variant ...? | mixed variant ?corner ...? | report"
+        puts stderr "usage: tclsh bench/sensitivity/study.tcl run ?-jobs N? ?-corners c1,c2? ?variant ...? | mixed variant ?corner ...? | report"
         exit 1
     }
 }

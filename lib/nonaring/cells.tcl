@@ -295,10 +295,10 @@ proc nonaring::startup_nand {args} {
 # Inverting 2:1 multiplexer of four tri-state inverters on one output: D0
 # nominal, D0 sensitive, D1 nominal, D1 sensitive, left to right. Inputs and
 # output join on Metal3 tracks over the channel.
-# Sizes of the supply-sensitive tri-state: the nominal circuit at 56 % width,
-# chosen by the sensitivity study
+# Sizes of the supply-sensitive tri-state: the nominal circuit with 0.41 um
+# input devices and 0.13 um enable devices (long_l041 of the sensitivity study)
 proc nonaring::sensitive_variant {} {
-    return {wn 0.28 wp 0.56 l 0.13 depth 2}
+    return {wn 0.5 wp 1.0 l 0.41 depth 2}
 }
 
 proc nonaring::delay_cell {args} {

@@ -1,4 +1,4 @@
-/* small.lib  Two-cell library for the Liberty reader tests */
+/* small.lib  Three-cell library for the Liberty reader tests */
 library (small) {
   time_unit : "1ns";
   capacitive_load_unit (1,pf);
@@ -69,5 +69,24 @@ library (small) {
         cell_rise (delay_2x2) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("9, 10", "11, 12"); }
       }
     }
+  }
+  cell (small_load) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+      rise_capacitance : 0.0031;
+      rise_capacitance_range (0.002, 0.004);
+      fall_capacitance : 0.0029;
+      fall_capacitance_range (0.001, 0.006);
+    }
+    pin (B) { direction : input; capacitance : 0.003; }
+    pin (C) {
+      direction : input;
+      capacitance : 0.003;
+      rise_capacitance : 0.0025;
+      fall_capacitance : 0.0035;
+    }
+    pin (D) { direction : input; capacitance : 0.003; rise_capacitance_range (0.002); }
+    pin (E) { direction : input; capacitance : 0.003; fall_capacitance_range (0.005, 0.0x4); }
   }
 }

@@ -10,7 +10,7 @@ The cells signed off so far are listed below. Each carries a substrate tap under
 |---|---|---|
 | tristate_inverter | tri-state inverter, NMOS 0.5/0.13, PMOS 1.0/0.13 | A, EN, ENB, Y, VDD, VSS |
 | tristate_inverter_x2 | the same, two fingers | A, EN, ENB, Y, VDD, VSS |
-| tristate_sensitive | supply-sensitive tri-state, the tri-state inverter at 56 % width | A, EN, ENB, Y, VDD, VSS |
+| tristate_sensitive | supply-sensitive tri-state, the tri-state inverter with 0.41 um input devices | A, EN, ENB, Y, VDD, VSS |
 | startup_nand | two-input start-up NAND | A, B, Y, VDD, VSS |
 | delay_cell | inverting 2:1 multiplexer of four tri-states | D0, D1, Y, EN0N, ENB0N, EN0S, ENB0S, EN1N, ENB1N, EN1S, ENB1S, VDD, VSS |
 | decode_inverter, decode_nand | low-leakage gates of the enable decode | A, (B,) Y, VDD, VSS |
