@@ -166,7 +166,7 @@ Note that ss at 125 C is not the leakiest condition. A single off PMOS enable de
 
 ``bench/delay_ring.spice`` runs two rings of five delay cells, one through the nominal D0 tri-states and one through the sensitive ones. Each ring node also drives the D1 inputs of a return cell, so that it carries the loop's fanout of four tri-state drains and four tri-state inputs. Each ring is held for 1 ns with its first cell on D1 and then closed, and its frequency is taken over two periods from the second rising edge of node 1. The nominal cell delay is half a period over five, and the current is the supply's average over those periods.
 
-The figures below are from the extracted layout in the same run.
+The figures below are from the extracted layout in one run of ``signoff run signoff/tro.toml``, with the 0.41 um sensitive tri-state (``build/signoff/tro/spec/ring/<corner>/run.log``).
 
 .. list-table::
    :header-rows: 1
@@ -178,37 +178,37 @@ The figures below are from the extracted layout in the same run.
      - Nominal cell delay (ps)
      - Nominal ring current (uA)
    * - tt, 1.20 V, 27 C
-     - 564.6
-     - 336.6
-     - 1.677
-     - 177.1
-     - 61.2
+     - 362.7
+     - 217.2
+     - 1.670
+     - 275.7
+     - 61.1
    * - ss, 1.08 V, 125 C
-     - 342.1
-     - 199.4
-     - 1.716
-     - 292.3
-     - 33.2
+     - 223.5
+     - 132.5
+     - 1.686
+     - 447.4
+     - 33.1
    * - ff, 1.32 V, -40 C
-     - 884.6
-     - 538.5
-     - 1.643
-     - 113.0
-     - 107.1
+     - 556.8
+     - 330.3
+     - 1.686
+     - 179.6
+     - 107.4
    * - sf, 1.20 V, 27 C
-     - 572.9
-     - 339.9
-     - 1.685
-     - 174.6
-     - 62.2
+     - 368.1
+     - 216.7
+     - 1.699
+     - 271.7
+     - 62.3
    * - fs, 1.20 V, 27 C
-     - 556.2
-     - 332.7
-     - 1.672
-     - 179.8
-     - 60.3
+     - 356.9
+     - 217.3
+     - 1.642
+     - 280.2
+     - 60.0
 
-The project's row ``delay_ratio`` holds r between 1.5 and 2.5 at every corner (design review DR-4). With the NAND counted as 1.5 cell delays, the span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which is 2.2015 at the largest r above (ss). The bound of 2.2 therefore holds by a very small margin, and r is about 0.09 higher on the extracted layout than on the schematic (1.623 at ss in the Nonaring sensitive delay cell study). At tt the loop would run near 1 / (2 x 9.5 x 177.1 ps) = 297 MHz at Length 0 and 1 / (2 x 23.5 x 177.1 ps) = 120 MHz at Length 7, before the wiring between pairs is added. These are low estimates, because a return cell drives half the fanout of the forward cell that the ring models.
+The project's row ``delay_ratio`` holds r between 1.5 and 2.5 at every corner (design review DR-4). With the NAND counted as 1.5 cell delays, the span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which is 2.206 at the largest r above (sf), so the bound of 2.2 holds by a small margin. On this layout r is about 0.02 lower than in the nine-cell schematic ring of the Nonaring sensitive delay cell study (1.722 at sf), where the narrow cell drawn before had risen by about 0.09. Each long input device adds gate area to every loop node, so the nominal cell is 56 % slower than with the narrow cell (177.1 ps at tt before) at about the same current. At tt the ring gives 1 / (2 x 9.5 x 275.7 ps) = 191 MHz at Length 0 and 1 / (2 x 23.5 x 275.7 ps) = 77 MHz at Length 7. These are low estimates, because a return cell drives half the fanout of the forward cell that the ring models. The schematic loop with 0.35 um input devices ran at 119.9 MHz at Length 4 and Sensitivity 0 at tt, 1.08 V (Nonaring sensitive delay cell study, section 12), below the path's 150.0 MHz there. The TRO estimate at each corner, and the path depth that puts every corner's calibrated code at Length 4 or above, are to be set again from these figures (``nonaring:study:calibration``).
 
 Before the sensitive tri-state was chosen, the rings were run with a stacked variant (three devices in series on each side). A nine-cell ring of that variant, run once on the schematic at ss with ``signoff sim signoff/tro.toml ring --schematic --corner ss``, gave r = 1.6595 and 333.4 ps per nominal cell against 1.6586 and 332.0 ps from the five-cell ring, so the figures do not depend on the ring length. The five-cell ring of the present cells at ss takes 10.9 s of one core for 30 ns on the extracted layout (design review DR-1).
 

@@ -175,5 +175,10 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 101 s (1.7 minutes)
      - 190 tests, eight cells through drc, lvs and pex with the chosen sensitive tri-state, the same benches at five corners, and the decode_swapped fault
      - SIGNOFF OPEN
+   * - ``.ci/run`` at commit 968b3ad
+     - 2
+     - 241 s (4.0 minutes)
+     - 231 tests, eight cells through drc, lvs and pex with the 0.41 um sensitive tri-state, the same benches at five corners, and the decode_swapped fault; six loop runs of the sensitivity study shared the machine's other six cores
+     - SIGNOFF OPEN
 
 Every open item of these runs stands in ``signoff/pending``. The TRO's own benches will dominate the budget once they exist.
