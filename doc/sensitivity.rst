@@ -1035,7 +1035,7 @@ The nine-cell rings of every variant cost 0.54 to 0.72 s per simulated ns at ss,
 12.1 Rings
 ----------
 
-The length family was added for design review finding DR-8 and run with ``tclsh bench/sensitivity/study.tcl run -jobs 7 long_l025 long_l030 long_l035 long_l040 long_l045 long_l050``, then ``tclsh bench/sensitivity/study.tcl run -jobs 2 -corners ff`` for the same variants after the ff delay ceiling was raised from 0.20 to 0.24 ns (the nominal ring of long_l050 at ff, 1.08 V had not completed its measured periods), and ``tclsh bench/sensitivity/study.tcl run -jobs 3 long_l041``. The tables below are the length rows of ``tclsh bench/sensitivity/study.tcl report`` after those runs. The tables of sections 4 to 7 and 9 to 11 come from the first run of the study, before this family, whose logs were not kept; they were not run again here.
+The length family was added for design review finding DR-8 and run with ``tclsh bench/sensitivity/study.tcl run -jobs 7 long_l025 long_l030 long_l035 long_l040 long_l045 long_l050``, then ``tclsh bench/sensitivity/study.tcl run -jobs 2 -corners ff`` for the same variants after the ff delay ceiling was raised from 0.20 to 0.24 ns (the nominal ring of long_l050 at ff, 1.08 V had not completed its measured periods), and ``tclsh bench/sensitivity/study.tcl run -jobs 3 long_l041``. The tables below are the length rows of ``tclsh bench/sensitivity/study.tcl report`` after those runs; ``report long_l041`` adds the ring and cost tables of the drawn variant, which the report had taken from the superseded criterion before. The tables of sections 4 to 7 and 9 to 11 come from the first run of the study, before this family, whose logs were not kept; they were not run again here.
 
 Bounds.
 

@@ -324,18 +324,6 @@ proc loop_s::read_runs {variant} {
     return $results
 }
 
-proc loop_s::table {intro header rows} {
-    set lines [list $intro "" ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    puts [join $lines \n]\n
-}
-
 proc loop_s::report {variant} {
     variable lengths
     variable codes
@@ -356,10 +344,10 @@ proc loop_s::report {variant} {
                 [format %+.3f $difference] [format %.2f [residual_pct $difference]] \
                 [expr {[brackets $code_s $target] ? "yes" : "no"}]]
         }
-        table "S of the loop in 1/V at Length $length, $variant, per Sensitivity code." \
+        sensitivity::rst_table "S of the loop in 1/V at Length $length, $variant, per Sensitivity code." \
             [concat Corner Path [lmap code $codes {string cat "S$code"}]] $rows
     }
-    table "Nearest code, $variant." \
+    sensitivity::rst_table "Nearest code, $variant." \
         {Corner Length "Path S" "Nearest code" "Loop S" "Difference" "Residual %" "Bracketed"} \
         [lsort -index 1 -integer $summary]
 
@@ -375,7 +363,7 @@ proc loop_s::report {variant} {
             lappend rows $row
         }
     }
-    table "Loop frequency in MHz, $variant." \
+    sensitivity::rst_table "Loop frequency in MHz, $variant." \
         {Corner Length "1.08 V S0" "1.08 V S7" "1.32 V S0" "1.32 V S7"} $rows
 }
 

@@ -219,7 +219,7 @@ proc libcompare::main {arguments} {
     }
     foreach name $chosen {
         if {$name ni $names} {
-            error "libcompare: no Liberty corner '$name'; the corners are typical, slow and fast"
+            error "libcompare: no Liberty corner '$name'; the corners are [join $names {, }]"
         }
     }
     set lib_dir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
@@ -239,14 +239,13 @@ proc libcompare::main {arguments} {
                 dict set ${mode}_ns $edge [chain_timing $library $gates $edge $slew $mode]
             }
         }
-        set library_ns $range_ns
         set simulated [simulate $process $vdd $temp]
-        set result [judge $simulated $library_ns]
+        set result [judge $simulated $range_ns]
         foreach edge {rise fall} {
             puts [format "%-8s %s launch  simulated %7.1f ps  Liberty %7.1f ps  ratio %.3f  (nominal pin loads %7.1f ps, ratio %.3f)" \
                       $name $edge \
                       [expr {1000 * [sum [dict get $simulated $edge]]}] \
-                      [expr {1000 * [sum [dict get $library_ns $edge]]}] [dict get $result $edge] \
+                      [expr {1000 * [sum [dict get $range_ns $edge]]}] [dict get $result $edge] \
                       [expr {1000 * [sum [dict get $nominal_ns $edge]]}] \
                       [expr {[sum [dict get $simulated $edge]] / [sum [dict get $nominal_ns $edge]]}]]
         }

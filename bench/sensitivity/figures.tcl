@@ -250,3 +250,19 @@ proc sensitivity::corner_row {nominal sensitive {base ""}} {
                 span_zero [span 0 $t_nominal $t_sensitive $base] \
                 span_top [span $code_max $t_nominal $t_sensitive $base]]
 }
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+# Prints an RST list table under its intro; the first row is the header
+proc sensitivity::rst_table {intro header rows} {
+    set lines [list $intro "" ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [concat [list $header] $rows] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    puts [join $lines \n]\n
+}

@@ -179,18 +179,6 @@ proc leakage_figures {} {
     return $result
 }
 
-proc table {intro header rows} {
-    set lines [list $intro "" ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    puts [join $lines \n]\n
-}
-
 # One row per variant, one column per corner
 proc corner_table {intro all format args} {
     set corners [dict keys $sensitivity::own_supply]
@@ -206,10 +194,12 @@ proc corner_table {intro all format args} {
         }
         lappend rows $row
     }
-    table $intro [concat Variant $corners] $rows
+    sensitivity::rst_table $intro [concat Variant $corners] $rows
 }
 
-proc report {} {
+# Tables of every variant with logs, and the ring, cost and mixed-ring tables
+# of the drawn variant where one is named
+proc report {{drawn ""}} {
     set corners [dict keys $sensitivity::own_supply]
     set all [dict create]
     foreach variant [sensitivity::variant_names] {
@@ -234,18 +224,18 @@ proc report {} {
         }
         lappend rows $row
     }
-    table "Bounds, from ``tclsh bench/sensitivity/study.tcl report``." \
+    sensitivity::rst_table "Bounds, from ``tclsh bench/sensitivity/study.tcl report``." \
         {Variant "Least r" "Largest r" "Least span at Sensitivity 7" "Base of 4 pairs" "Base of 3 pairs"} $rows
-    set chosen ""
     foreach key {span_top span_fallback} {
         if {[catch {sensitivity::choose $all $key} choice]} {
-            puts "Choice with $key: $choice\n"
+            puts "Largest least S of the sensitive ring with $key: $choice\n"
         } else {
             puts [format "Largest least S of the sensitive ring with %s: %s, %.3f /V (the first criterion, superseded by design review DR-8; not the choice)\n" $key {*}$choice]
-            if {$chosen eq ""} {
-                set chosen [lindex $choice 0]
-            }
         }
+    }
+    set chosen $drawn
+    if {$chosen ne "" && ![dict exists $all $chosen]} {
+        error "study: no figures for $chosen; run it first"
     }
 
     corner_table "Delay ratio r." $all %.3f ratio
@@ -269,7 +259,7 @@ proc report {} {
         lappend row [format %.0f $other] [format "%.1f to %.1f" [expr {22 * $same / 1000}] [expr {22 * $other / 1000}]]
         lappend rows $row
     }
-    table "Idle cell current in pA, and 22 cells at ff_27c in nA." \
+    sensitivity::rst_table "Idle cell current in pA, and 22 cells at ff_27c in nA." \
         [concat Variant [dict keys $leakage] [list "ff_27c, D1 other" "22 cells"]] $rows
 
     # Gate area
@@ -279,7 +269,7 @@ proc report {} {
         lappend rows [list $variant [format %.3f $tristate] \
             [format %.3f [expr {2 * ($tristate + [sensitivity::nominal_gate_area])}]]]
     }
-    table "Gate area, um2." {Variant "Sensitive tri-state" "Delay cell"} $rows
+    sensitivity::rst_table "Gate area, um2." {Variant "Sensitive tri-state" "Delay cell"} $rows
 
     if {$chosen eq ""} {
         return
@@ -301,7 +291,7 @@ proc report {} {
             lappend rows $row
         }
     }
-    table "Rings of $chosen." \
+    sensitivity::rst_table "Rings of $chosen." \
         {Condition "Nominal MHz" "Nominal delay ps" "Nominal uA" \
          "Sensitive MHz" "Sensitive delay ps" "Sensitive uA"} $rows
 
@@ -324,7 +314,7 @@ proc report {} {
             lappend row [format %.1f $loop]
             lappend plan $row
         }
-        table "Loop plan, $variant." \
+        sensitivity::rst_table "Loop plan, $variant." \
             {Corner "L0 S0 MHz" "L7 S0 MHz" "L0 S7 MHz" "L7 S7 MHz" "L0 S0 uA"} $plan
     }
 
@@ -349,7 +339,7 @@ proc report {} {
             [format %.0f [dict get $mixed tran_ns]] \
             [format %.2f [expr {[dict get $mixed cpu_s] / [dict get $mixed tran_ns]}]]]
     }
-    table "Cost of the $chosen rings at ss, 1.08 V." {Ring "Analysis (s)" "Simulated (ns)" "s per ns"} $rows
+    sensitivity::rst_table "Cost of the $chosen rings at ss, 1.08 V." {Ring "Analysis (s)" "Simulated (ns)" "s per ns"} $rows
     puts [format "Nine-cell rings of every variant at ss: %.2f to %.2f s per ns\n" \
               [tcl::mathfunc::min {*}$rates] [tcl::mathfunc::max {*}$rates]]
 
@@ -368,7 +358,7 @@ proc report {} {
             [format %+.2f [expr {100 * ([dict get $mixed freq_mhz] / $expected - 1)}]]]
     }
     if {[llength $rows]} {
-        table "Mixed ring of $chosen, 14 sensitive and 9 nominal cells." \
+        sensitivity::rst_table "Mixed ring of $chosen, 14 sensitive and 9 nominal cells." \
             {Corner "Measured MHz" "From the uniform rings MHz" "Difference %"} $rows
     }
 }
@@ -414,10 +404,10 @@ switch -- $command {
         run_all [write_mixed_decks $variant $corners]
     }
     report {
-        report
+        report [lindex $argv 1]
     }
     default {
-        puts stderr "usage: tclsh bench/sensitivity/study.tcl run ?-jobs N? ?-corners c1,c2? ?variant ...? | mixed variant ?corner ...? | report"
+        puts stderr "usage: tclsh bench/sensitivity/study.tcl run ?-jobs N? ?-corners c1,c2? ?variant ...? | mixed variant ?corner ...? | report ?drawn variant?"
         exit 1
     }
 }
