@@ -208,7 +208,49 @@ The figures below are from the extracted layout in one run of ``signoff run sign
      - 280.2
      - 60.0
 
-The project's row ``delay_ratio`` holds r between 1.5 and 2.5 at every corner (design review DR-4). With the NAND counted as 1.5 cell delays, the span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which is 2.206 at the largest r above (sf), so the bound of 2.2 holds by a small margin. On this layout r is about 0.02 lower than in the nine-cell schematic ring of the Nonaring sensitive delay cell study (1.722 at sf), where the narrow cell drawn before had risen by about 0.09. Each long input device adds gate area to every loop node, so the nominal cell is 56 % slower than with the narrow cell (177.1 ps at tt before) at about the same current. At tt the ring gives 1 / (2 x 9.5 x 275.7 ps) = 191 MHz at Length 0 and 1 / (2 x 23.5 x 275.7 ps) = 77 MHz at Length 7. These are low estimates, because a return cell drives half the fanout of the forward cell that the ring models. The schematic loop with 0.35 um input devices ran at 119.9 MHz at Length 4 and Sensitivity 0 at tt, 1.08 V (Nonaring sensitive delay cell study, section 12), below the path's 150.0 MHz there. The TRO estimate at each corner, and the path depth that puts every corner's calibrated code at Length 4 or above, are to be set again from these figures (``nonaring:study:calibration``).
+The project's row ``delay_ratio`` holds r between 1.5 and 2.5 at every corner (design review DR-4). With the NAND counted as 1.5 cell delays, the span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which is 2.206 at the largest r above (sf), so the bound of 2.2 holds by a small margin. On this layout r is about 0.02 lower than in the nine-cell schematic ring of the Nonaring sensitive delay cell study (1.722 at sf), where the narrow cell drawn before had risen by about 0.09. Each long input device adds gate area to every loop node, so the nominal cell is 56 % slower than with the narrow cell (177.1 ps at tt before) at about the same current. The table below gives the TRO estimate at each corner from the figures above, with the loop as 9.5 + 2 x Length cell delays (the NAND counted as 1.5) and every sensitive cell r times slower: Length 0 at Sensitivity 0 is 1 / (2 x 9.5 x d), Length 7 at Sensitivity 0 is 1 / (2 x 23.5 x d), Length 0 at Sensitivity 7 is 1 / (2 x (1.5 + 8r) x d) and Length 7 at Sensitivity 7 is 1 / (2 x (9.5 + 14r) x d), with d the nominal cell delay. It is arithmetic on the ring figures of the run named above, not a simulation of the TRO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Length 0, Sensitivity 0 (MHz)
+     - Length 7, Sensitivity 0 (MHz)
+     - Length 0, Sensitivity 7 (MHz)
+     - Length 7, Sensitivity 7 (MHz)
+     - Span at Sensitivity 7
+   * - tt, 1.20 V, 27 C
+     - 190.9
+     - 77.2
+     - 122.0
+     - 55.2
+     - 2.213
+   * - ss, 1.08 V, 125 C
+     - 117.6
+     - 47.6
+     - 74.6
+     - 33.8
+     - 2.209
+   * - ff, 1.32 V, -40 C
+     - 293.0
+     - 118.5
+     - 185.7
+     - 84.1
+     - 2.209
+   * - sf, 1.20 V, 27 C
+     - 193.7
+     - 78.3
+     - 121.9
+     - 55.3
+     - 2.206
+   * - fs, 1.20 V, 27 C
+     - 187.8
+     - 75.9
+     - 121.9
+     - 54.9
+     - 2.220
+
+The span at Sensitivity 0 is 23.5 / 9.5 = 2.474 at every corner by this estimate. The schematic loop with the 0.41 um cell (Nonaring sensitive delay cell study, section 12.2, at Length 4 and 7 per corner) runs faster than this estimate: at tt, Length 7, Sensitivity 0 it gives 84.18 MHz at 1.08 V and 130.48 MHz at 1.32 V, about 105 MHz at 1.2 V by their geometric mean, against 77.2 MHz here. Part of that is the loop's lighter fanout (a return cell drives half the fanout of the forward cell that the ring models) and part is the wiring that the schematic lacks; the two are not separated here. Against the path of 50 gates (Nonaring critical-path replica, section 4) the loop at Length 4 runs below the path at every corner, so the depth must grow until every corner calibrates at Length 4 or above (Nonaring critical-path replica, section 3; ``nonaring:study:calibration``).
 
 Before the sensitive tri-state was chosen, the rings were run with a stacked variant (three devices in series on each side). A nine-cell ring of that variant, run once on the schematic at ss with ``signoff sim signoff/tro.toml ring --schematic --corner ss``, gave r = 1.6595 and 333.4 ps per nominal cell against 1.6586 and 332.0 ps from the five-cell ring, so the figures do not depend on the ring length. The five-cell ring of the present cells at ss takes 10.9 s of one core for 30 ns on the extracted layout (design review DR-1).
 

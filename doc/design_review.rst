@@ -77,13 +77,13 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - high
      - The sensitive variant is a longer input device, whose S lets the Sensitivity codes bracket the path's S, with r between 1.5 and 1.722 on the extracted ring.
      - The sensitivity study's length family (0.25 to 0.50 um, ``tclsh bench/sensitivity/study.tcl run``), the loop S per code (``tclsh bench/loop/loop_sensitivity.tcl``), and the ``delay_ratio`` and ``pair_select`` rows of ``signoff run``.
-     - built in part: 0.41 um input devices are drawn and pass every own row (Nonaring sensitive delay cell study, section 8); the loop S per code is simulated for 0.35 um only (``nonaring:study:loop_sensitivity``)
+     - built: 0.41 um input devices are drawn and pass every own row (Nonaring sensitive delay cell study, section 8), and on the schematic loop a Sensitivity code lies within 0.029 /V of the path's S at every corner at Length 4 and 7 (section 12.2)
    * - DR-10
      - One Sensitivity code step moves the loop's S by 0.07 /V or more below Length 4, so no code comes within 0.03 /V of the path there, and the criterion had been shown only at Length 7.
      - medium
      - The criterion is held at Length 4 and 7 on the loop, and the path depth keeps every corner's calibrated code at Length 4 or above.
      - ``tclsh bench/loop/loop_sensitivity.tcl run`` and ``report`` (Nonaring sensitive delay cell study, section 12), and the calibration's report of Length and residual per corner.
-     - built in part: with 0.35 um input devices a code lies within 0.022 /V of the path at every corner at Length 4 and 7 (residual at most 0.53 %); the chosen 0.41 um cell and the calibration are not run yet
+     - built in part: with the chosen 0.41 um input devices a code lies within 0.029 /V of the path at every corner at Length 4 and 7 (residual at most 0.70 %, at ss, Length 4; 0.022 /V and 0.53 % with 0.35 um); the path depth that keeps the calibrated code at Length 4 or above and the calibration are not built yet (``nonaring:study:calibration``)
 
 Every finding not built yet has a row in ``signoff/pending``.
 

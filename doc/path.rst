@@ -89,7 +89,100 @@ It was then set again from the extracted delay-cell ring with the sensitive tri-
    * - 51
      - 187.62
 
-A depth of 50 gates was chosen, 0.6 % above the middle. By the same estimate, a path at 250 MHz would sit near Length 0 and leave almost no codes to calibrate the TRO below it (design review finding DR-5). The estimate is low, because a return cell drives half the fanout of the forward cell that the ring models, so the depth is chosen again once the extracted TRO has been simulated at Length 0 and 7. The depth is the single variable ``depth`` in ``bench/path/chain.tcl``.
+A depth of 50 gates was chosen, 0.6 % above the middle. By the same estimate, a path at 250 MHz would sit near Length 0 and leave almost no codes to calibrate the TRO below it (design review finding DR-5). The depth is the single variable ``depth`` in ``bench/path/chain.tcl``, and it is still 50 gates, so every figure of section 4 is for 50 gates.
+
+The middle of the Length range is no longer the rule. The revised plan (sections 4.3, 4.5 and 5) sets the depth so that every process corner calibrates at Length 4 or above, where one Sensitivity step moves the loop's S by little enough to follow the path (design review finding DR-10), with Length 7 still below the path at the corner's slowest supply and temperature. The depth is set first from the schematic TRO and again from the extracted TRO, and the calibration follows the final depth. Neither TRO exists yet, so the depth is not changed here (``nonaring:study:calibration`` in ``signoff/pending``). What follows is an estimate from the schematic loop of the Nonaring sensitive delay cell study (section 12.2), which has the chosen 0.41 um sensitive tri-state and the TRO's eleven pairs but ideal code sources, no decoders and no output buffer.
+
+At 50 gates the path is far too fast for that rule. The table gives, at each corner's own temperature, f_path at 50 gates (section 4), f_path at 112 gates (``tclsh bench/path/fpath.tcl -process P -vdd V -temp T -depth 112``, ten runs, one each) and the loop at Length 4 and 7 with Sensitivity 0 and 7 (``tclsh bench/loop/loop_sensitivity.tcl report long_l041``), all in MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Path, 50 gates
+     - Path, 112 gates
+     - Loop, Length 4, Sensitivity 0
+     - Loop, Length 4, Sensitivity 7
+     - Loop, Length 7, Sensitivity 0
+     - Loop, Length 7, Sensitivity 7
+   * - tt, 1.08 V, 27 C
+     - 149.99
+     - 69.39
+     - 113.59
+     - 75.30
+     - 84.18
+     - 61.11
+   * - tt, 1.32 V, 27 C
+     - 229.49
+     - 106.05
+     - 176.02
+     - 108.05
+     - 130.48
+     - 88.95
+   * - ss, 1.08 V, 125 C
+     - 120.47
+     - 55.74
+     - 89.48
+     - 56.48
+     - 66.26
+     - 46.23
+   * - ss, 1.32 V, 125 C
+     - 182.12
+     - 84.20
+     - 137.66
+     - 80.81
+     - 101.99
+     - 67.02
+   * - ff, 1.08 V, -40 C
+     - 189.28
+     - 87.62
+     - 143.12
+     - 97.94
+     - 106.12
+     - 79.05
+   * - ff, 1.32 V, -40 C
+     - 288.13
+     - 133.27
+     - 220.01
+     - 138.43
+     - 163.19
+     - 113.51
+   * - sf, 1.08 V, 27 C
+     - 153.43
+     - 71.04
+     - 114.40
+     - 75.05
+     - 84.79
+     - 61.04
+   * - sf, 1.32 V, 27 C
+     - 235.02
+     - 108.66
+     - 178.40
+     - 107.74
+     - 132.28
+     - 88.97
+   * - fs, 1.08 V, 27 C
+     - 146.36
+     - 67.65
+     - 112.13
+     - 75.21
+     - 83.08
+     - 60.90
+   * - fs, 1.32 V, 27 C
+     - 225.08
+     - 103.95
+     - 173.71
+     - 108.29
+     - 128.75
+     - 88.90
+
+At 50 gates even Length 4 at Sensitivity 0, the fastest code at Length 4, runs 23 to 26 % below the path at every corner and supply, so the calibration would pick a code below Length 4.
+
+The depth was estimated as follows. The slowest code below Length 4 is Length 3 at Sensitivity 7; from the loop runs, with every cell counted as one delay, the NAND as 1.5 and each sensitive cell as r delays, its frequency is that of Length 4 at Sensitivity 7 times (3.5 + 14r) / (1.5 + 14r), with r taken from Length 7 at Sensitivity 0 and 7 as ((f0 / f7) x 23.5 - 9.5) / 14. For the calibration to land at Length 4 or above, the path must lie below that code at one supply at least (so that no Length 3 code holds at every supply), and above Length 7 at Sensitivity 7 at every supply. The path's period was taken as a fixed part plus one gate delay per gate, both from the runs at 50 and 100 gates at tt (1.08 V: 0.388 ns and 125.6 ps per gate, 1.32 V: 0.245 ns and 82.2 ps), with the fixed part scaled by the same share at the other corners. This gives a depth of at least 102 gates (set by ss) and at most 124 gates (set by ff at 1.08 V), with 112 near the middle. The same model puts the path of 112 gates at tt, 1.08 V at 69.2 MHz, against 69.39 MHz simulated.
+
+At 112 gates, the table shows what the estimate intends: Length 7 at Sensitivity 7 lies 10 to 20 % below the path at every corner and supply, Length 4 at Sensitivity 7 lies above the path at 1.08 V at every corner, and the first Length 7 code below the path is Sensitivity 3 to 5. Its S is 1.719 (ss) to 1.790 /V (fs), 0.003 to 0.006 /V below the 50-gate figures, and the nearest loop code stays within 0.027 /V of it at Length 4 and 7 at every corner.
+
+This is an estimate, not the depth. It covers each corner's own temperature only, while the calibration holds one code over -40, 27 and 125 C, and the loop has neither the decoders' and buffer's loads nor extracted wiring, which slow the TRO and move the window to more gates. The depth is set from the schematic TRO once it exists, then again from the extracted TRO, and the table of section 4 is made again at that depth.
 
 4 Figures
 =========

@@ -60,8 +60,11 @@ The figures of the delay cell with this tri-state are summarized below. Schemati
    * - Idle current of the 22 delay cells at ff, 1.32 V, 27 C
      - 35.9 nA (D1 at the D0 level) to 46.1 nA (D1 at the other level)
      - loop share 45 nA (plan section 4.6)
+   * - Distance from the path's S to the loop S of the nearest Sensitivity code, schematic loop, Length 4 and 7, five corners (section 12.2)
+     - 0.000 (ff, Length 7) to 0.029 /V (ss, Length 4); residual at most 0.70 % of frequency
+     - 0.03 /V or less (DR-10)
 
-The loop keeps its base of four pairs (k = 4 + L). The margins are small on both sides: r at sf is 0.023 below 1.722, and ``pair_select`` at ff is 0.014 above 1.3. Section 8 explains why no length gives more.
+The loop keeps its base of four pairs (k = 4 + L). The margins are small: r at sf is 0.023 below 1.722, ``pair_select`` at ff is 0.014 above 1.3, and the loop S at ss, Length 4 is 0.029 /V from the path's. Section 8 explains why no length gives more.
 
 2 Variants
 ==========
@@ -752,7 +755,7 @@ The schematic r of the length family rises by about 0.027 for each 0.01 um (sect
 
 0.41 um is the only length of these that holds both bounds, so it is chosen. The window is narrow because the cell's two edges are unequal: ``pair_select`` measures the falling output, for which the long NMOS input raises the delay by only 1.31 times at ff, while the rising output (turn delay) rises by 2.05 times. A longer NMOS input than PMOS input would even the two edges and widen the window; the generator draws the two stacks on separate poly, so that is possible, but it was not studied here and is listed as an open improvement in the closing note of issue 8.
 
-The loop S per code (section 12) was simulated for 0.35 um, where a code within 0.022 /V of the path's S exists at every corner at Length 4 and 7, with the residual at most 0.53 % of frequency. It was not yet simulated for 0.41 um; there the ring study's estimate of the loop S at Length 7 (section 5) lies 0.03 to 0.04 /V lower at Sensitivity 7 and equal at Sensitivity 0, so the codes still bracket the path, but the nearest code and residual at 0.41 um stay to be run (``signoff/pending``, ``nonaring:study:loop_sensitivity``).
+The loop S per code (section 12.2) was simulated for 0.35 um and for the chosen 0.41 um. At 0.41 um a code lies within 0.03 /V of the path's S at every corner at Length 4 and 7, and the codes bracket the path everywhere. The worst point is ss at Length 4, where the path lies halfway between codes 1 and 2 (0.029 /V from either) and leaves a residual of 0.70 % of frequency; elsewhere the nearest code is within 0.021 /V. So the third figure holds for 0.41 um, with almost no margin at ss, Length 4.
 
 The other variants were not chosen for the reasons below.
 
@@ -1722,6 +1725,310 @@ Loop frequency in MHz, long_l035.
 
 At every corner and at both Lengths the codes bracket the path's S, and the nearest code lies within 0.022 /V of it, so the 0.03 /V criterion holds for 0.35 um input devices. The nearest code is 1 or 2 everywhere: the path is only a little flatter than the nominal loop, so a few sensitive pairs suffice, and codes 3 to 7 move the loop below the path's S. The ring estimate of section 12.1 gives the Length 7 loop S at Sensitivity 0 and 7 within 0.02 /V of the loop runs (for example 1.811 and 1.580 against 1.829 and 1.601 at tt), which checks the loop runs against a second simulation.
 
-The chosen 0.41 um cell is not yet run in the loop. Its ring estimate keeps S at Sensitivity 0 and lowers S at Sensitivity 7 by 0.03 to 0.04 /V against 0.35 um, so the codes still bracket the path, but its nearest codes and residuals stay open (``nonaring:study:loop_sensitivity`` in ``signoff/pending``).
+The chosen 0.41 um cell was run in the same bench. Its tt decks come from a run of ``tclsh bench/loop/loop_sensitivity.tcl run -jobs 6 long_l041`` that was stopped after 29 of the 32 tt decks; the three unfinished tt decks (1.08 V, Length 7, Sensitivity 0 and 1; 1.32 V, Length 7, Sensitivity 0) were then run in their own folders with ``ngspice -b deck.spice`` as the bench does, and the other corners with ``tclsh bench/loop/loop_sensitivity.tcl run -jobs 7 long_l041 ss ff sf fs`` (128 runs, 60 to 172 s each with seven at once on eight cores). The tables are the output of ``tclsh bench/loop/loop_sensitivity.tcl report long_l041``.
+
+S of the loop in 1/V at Length 4, long_l041, per Sensitivity code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path
+     - S0
+     - S1
+     - S2
+     - S3
+     - S4
+     - S5
+     - S6
+     - S7
+   * - tt
+     - 1.772
+     - 1.825
+     - 1.777
+     - 1.716
+     - 1.663
+     - 1.616
+     - 1.574
+     - 1.538
+     - 1.505
+   * - ss
+     - 1.722
+     - 1.795
+     - 1.751
+     - 1.693
+     - 1.641
+     - 1.596
+     - 1.557
+     - 1.523
+     - 1.493
+   * - ff
+     - 1.751
+     - 1.792
+     - 1.737
+     - 1.672
+     - 1.615
+     - 1.564
+     - 1.519
+     - 1.478
+     - 1.442
+   * - sf
+     - 1.777
+     - 1.852
+     - 1.798
+     - 1.733
+     - 1.675
+     - 1.625
+     - 1.581
+     - 1.542
+     - 1.507
+   * - fs
+     - 1.793
+     - 1.824
+     - 1.780
+     - 1.722
+     - 1.671
+     - 1.626
+     - 1.586
+     - 1.551
+     - 1.519
+
+S of the loop in 1/V at Length 7, long_l041, per Sensitivity code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path
+     - S0
+     - S1
+     - S2
+     - S3
+     - S4
+     - S5
+     - S6
+     - S7
+   * - tt
+     - 1.772
+     - 1.826
+     - 1.790
+     - 1.743
+     - 1.700
+     - 1.661
+     - 1.626
+     - 1.593
+     - 1.564
+   * - ss
+     - 1.722
+     - 1.797
+     - 1.764
+     - 1.718
+     - 1.676
+     - 1.638
+     - 1.605
+     - 1.575
+     - 1.547
+   * - ff
+     - 1.751
+     - 1.793
+     - 1.751
+     - 1.701
+     - 1.655
+     - 1.613
+     - 1.575
+     - 1.540
+     - 1.508
+   * - sf
+     - 1.777
+     - 1.853
+     - 1.813
+     - 1.762
+     - 1.715
+     - 1.673
+     - 1.636
+     - 1.601
+     - 1.570
+   * - fs
+     - 1.793
+     - 1.825
+     - 1.792
+     - 1.747
+     - 1.706
+     - 1.669
+     - 1.635
+     - 1.605
+     - 1.576
+
+Nearest code, long_l041.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Length
+     - Path S
+     - Nearest code
+     - Loop S
+     - Difference
+     - Residual %
+     - Bracketed
+   * - tt
+     - 4
+     - 1.772
+     - 1
+     - 1.777
+     - +0.005
+     - 0.11
+     - yes
+   * - ss
+     - 4
+     - 1.722
+     - 2
+     - 1.693
+     - -0.029
+     - 0.70
+     - yes
+   * - ff
+     - 4
+     - 1.751
+     - 1
+     - 1.737
+     - -0.014
+     - 0.34
+     - yes
+   * - sf
+     - 4
+     - 1.777
+     - 1
+     - 1.798
+     - +0.021
+     - 0.51
+     - yes
+   * - fs
+     - 4
+     - 1.793
+     - 1
+     - 1.780
+     - -0.014
+     - 0.33
+     - yes
+   * - tt
+     - 7
+     - 1.772
+     - 1
+     - 1.790
+     - +0.018
+     - 0.43
+     - yes
+   * - ss
+     - 7
+     - 1.722
+     - 2
+     - 1.718
+     - -0.004
+     - 0.10
+     - yes
+   * - ff
+     - 7
+     - 1.751
+     - 1
+     - 1.751
+     - +0.000
+     - 0.01
+     - yes
+   * - sf
+     - 7
+     - 1.777
+     - 2
+     - 1.762
+     - -0.015
+     - 0.36
+     - yes
+   * - fs
+     - 7
+     - 1.793
+     - 1
+     - 1.792
+     - -0.001
+     - 0.03
+     - yes
+
+Loop frequency in MHz, long_l041.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Length
+     - 1.08 V S0
+     - 1.08 V S7
+     - 1.32 V S0
+     - 1.32 V S7
+   * - tt
+     - 4
+     - 113.59
+     - 75.30
+     - 176.02
+     - 108.05
+   * - tt
+     - 7
+     - 84.18
+     - 61.11
+     - 130.48
+     - 88.95
+   * - ss
+     - 4
+     - 89.48
+     - 56.48
+     - 137.66
+     - 80.81
+   * - ss
+     - 7
+     - 66.26
+     - 46.23
+     - 101.99
+     - 67.02
+   * - ff
+     - 4
+     - 143.12
+     - 97.94
+     - 220.01
+     - 138.43
+   * - ff
+     - 7
+     - 106.12
+     - 79.05
+     - 163.19
+     - 113.51
+   * - sf
+     - 4
+     - 114.40
+     - 75.05
+     - 178.40
+     - 107.74
+   * - sf
+     - 7
+     - 84.79
+     - 61.04
+     - 132.28
+     - 88.97
+   * - fs
+     - 4
+     - 112.13
+     - 75.21
+     - 173.71
+     - 108.29
+   * - fs
+     - 7
+     - 83.08
+     - 60.90
+     - 128.75
+     - 88.90
+
+At every corner and at both Lengths the codes bracket the path's S, and the nearest code lies within 0.03 /V of it, so the criterion holds for the chosen 0.41 um cell. The margin is thin at one point: at ss, Length 4 the nearest code (2) lies 0.029 /V below the path, and code 1 lies 0.029 /V above it (1.751 against 1.722), so the path sits halfway between two codes there and the residual is 0.70 % of frequency. Everywhere else the nearest code is within 0.021 /V and the residual at most 0.51 %. Near the path (codes 0 to 2) one code step moves S by 0.044 to 0.065 /V at Length 4 and by 0.033 to 0.051 /V at Length 7, so the worst residual that a code can leave is about half a step. The 0.35 um cell moves S by 0.036 to 0.055 /V per step at Length 4 over the same codes (its tables above), so the longer device makes the steps coarser, which is why the worst residual grew from 0.53 to 0.70 %. The nearest code is 1 or 2 at every corner and Length, as for 0.35 um.
+
+The ring estimate of section 12.1 gives the Length 7 loop S at Sensitivity 0 and 7 within 0.027 /V of these loop runs, the estimate being lower at every corner (for example 1.807 and 1.543 against 1.826 and 1.564 at tt, 1.772 and 1.520 against 1.797 and 1.547 at ss), which checks the loop runs against a second simulation.
+
+The path's S hardly depends on the path's depth: at tt, 27 C, a path of 100 gates (``tclsh bench/path/fpath.tcl -process tt -vdd 1.08 -temp 27 -depth 100``, and the same at 1.32 V) gave 77.24 and 118.07 MHz, S = 1.768 /V, against 1.772 /V at 50 gates. At the 112 gates of the depth estimate (Nonaring critical-path replica, section 3) S is 0.003 to 0.006 /V below the 50-gate figures at the five corners, and the nearest code stays within 0.027 /V of it at Length 4 and 7, so the criterion does not hang on the present depth.
 
 ``tests/loop_sensitivity.test`` covers the code levels, the path S and the code S against hand figures, the nearest code and the bracket in both orders and at a tie, a target just past either end, the residual, the deck's step cap, stop time and renamed variant, a missing ring log, a missing corner, a length outside the models' range of 0.13 to 10 um (the kit's KLayout device parameters), a width below 0.15 um, a garbled size, and run logs with a failed measure, a garbled, missing or negative frequency and a simulator error.
