@@ -12,9 +12,11 @@ LIBRARY  := $(wildcard lib/nonaring/*.tcl)
 GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
             build/gds/startup_nand.gds build/gds/tristate_sensitive.gds \
             build/gds/delay_cell.gds build/gds/decode_inverter.gds \
-            build/gds/decode_nand.gds build/gds/delay_pair.gds
+            build/gds/decode_nand.gds build/gds/delay_pair.gds \
+            build/gds/length_decoder.gds build/gds/sensitivity_decoder.gds \
+            build/gds/output_buffer.gds
 
-.PHONY: all build signoff test clean
+.PHONY: all build netlists signoff test clean
 
 all: build signoff
 
@@ -31,6 +33,13 @@ build/gds/tristate_sensitive.gds build/gds/delay_cell.gds &: layout/delay_cell.t
 
 build/gds/decode_inverter.gds build/gds/decode_nand.gds build/gds/delay_pair.gds &: layout/delay_pair.tcl $(LIBRARY)
 	$(MAGIC) layout/run.tcl $< </dev/null
+
+build/gds/length_decoder.gds build/gds/sensitivity_decoder.gds build/gds/output_buffer.gds &: layout/logic.tcl $(LIBRARY)
+	$(MAGIC) layout/run.tcl $< </dev/null
+
+# The decoder netlists are generated from the gate plans that the layout uses
+netlists: $(LIBRARY) netlist/decoders.tcl
+	tclsh netlist/decoders.tcl
 
 signoff: build
 	$(SIGNOFF)

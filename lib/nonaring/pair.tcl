@@ -13,8 +13,9 @@
 
 namespace eval nonaring {}
 
+# The decode gates take the logic sizes of the decoders (logic.tcl)
 proc nonaring::decode_sizes {} {
-    return {wn 0.15 wp 0.15 l 0.26}
+    return [logic_sizes]
 }
 
 # Decode gates of one row, left to right: name, kind and the net of each pin
