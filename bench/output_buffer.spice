@@ -7,6 +7,9 @@ Output buffer
 * and a delay-cell D0 input (D0 nominal selected, as in a forward cell at
 * Sensitivity 0), and the charge over each edge over the supply is the
 * capacitance. Leakage: a third buffer with its own supply, input low and high.
+* Drive: two more buffers with CLK held at the far rail by a bench source, whose
+* current is the last stage's saturation current, for the hand check of the
+* edge.
 
 * ------------------------------------------------------------------------------
 * Supplies and levels
@@ -43,13 +46,24 @@ vlevel  level 0 0
 blin    lin   0 v = {vdd} * v(level)
 xleak   lin ly vddl vss output_buffer
 
+* ------------------------------------------------------------------------------
+* Last-stage drive, CLK held at the rail that the on device pulls away from
+* ------------------------------------------------------------------------------
+vsupply_d vddd 0 {vdd}
+vhold_n   yn  0 {vdd}
+vhold_p   yp  0 0
+xdrive_n  off yn vddd vss output_buffer
+xdrive_p  on  yp vddd vss output_buffer
+
 .control
 set num_threads=1
 
 * Leakage at the two input levels
 dc vlevel 0 1 1
 let leak_na = 1e9 * vecmax(-i(vsupply_l))
-print leak_na
+let drive_n_ua = -1e6 * i(vhold_n)[0]
+let drive_p_ua = 1e6 * i(vhold_p)[0]
+print leak_na drive_n_ua drive_p_ua
 
 tran 2p 12n 0 10p
 let vsup = v(vddb)[0]

@@ -145,7 +145,7 @@ A second reading of the plan and the specification raised four cases, numbered h
      - medium
      - The standby share is set again from the delay-cell bench, and the delay cell's idle state is chosen so that disabled tri-states leak through stacked off devices where it can.
      - The standby bench at (0,0) and (7,7), and the delay-cell study. No variant studied draws less than 15.3 nA for the 22 delay cells at ff, 1.32 V, 27 C, much of it gate current, and the revised plan (section 4.6) gives the loop 45 nA. With the 0.41 um tri-state the 22 cells draw 35.9 nA with D1 at the D0 level and 46.1 nA with D1 at the other level (``tclsh bench/sensitivity/study.tcl report``). Holding D1 at the level of D0 when idle saves about a fifth.
-     - open: the 45 nA share holds only with D1 at the D0 level; the 100 nA row is expected to hold (``nonaring:budget:loop_standby``)
+     - open: the 45 nA share holds only with D1 at the D0 level. The other parts are measured at ff, 1.32 V, 27 C: the 11 control strips 12.5 nA or less (``strip_leakage``, share 15 nA, with the decode gates at minimum length; 38.6 nA at the 0.26 um they had before), the decoders 3.5 nA, the buffer 3.8 nA and the NAND 0.16 nA, so the parts sum to 55.9 to 66.1 nA against the 100 nA row (Nonaring cell sheet, section 6; ``nonaring:budget:loop_standby``)
 
 4 Runs
 ======

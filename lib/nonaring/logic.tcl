@@ -186,8 +186,8 @@ proc nonaring::gate_row {generator plan sizes zones tracks x} {
 # their NAND outputs.
 #
 # Sizes of the decoder and control-strip gates: minimum width and length. The
-# kit's LV devices leak more at longer channels at 27 C (Nonaring cell sheet,
-# section 6), so the length is the minimum.
+# kit's LV NMOS leaks more at a longer channel at 27 C, and the gates with it
+# (Nonaring cell sheet, section 6), so the length is the minimum.
 proc nonaring::logic_sizes {} {
     return {wn 0.15 wp 0.15 l 0.13}
 }

@@ -13,8 +13,11 @@ The cells signed off so far are listed below. Each carries a substrate tap under
 | tristate_sensitive | supply-sensitive tri-state, the tri-state inverter with 0.41 um input devices | A, EN, ENB, Y, VDD, VSS |
 | startup_nand | two-input start-up NAND | A, B, Y, VDD, VSS |
 | delay_cell | inverting 2:1 multiplexer of four tri-states | D0, D1, Y, EN0N, ENB0N, EN0S, ENB0S, EN1N, ENB1N, EN1S, ENB1S, VDD, VSS |
-| decode_inverter, decode_nand | low-leakage gates of the enable decode | A, (B,) Y, VDD, VSS |
+| decode_inverter, decode_nand | minimum-size gates of the enable decode and the decoders | A, (B,) Y, VDD, VSS |
 | delay_pair | forward and return delay cells with their enable decode | FIN, FOUT, RIN, ROUT, ACT, TURN, SENS, VDD, VSS |
+| length_decoder | LEN[2:0] into the one-hot turn lines and the thermometer of active pairs | LEN0 to LEN2, TURN4 to TURN11, ACT5 to ACT11, VDD, VSS |
+| sensitivity_decoder | SEN[2:0] into the thermometer of sensitive pairs | SEN0 to SEN2, SENS1 to SENS7, VDD, VSS |
+| output_buffer | two-stage buffer from the start-up NAND to CLK, for 30 fF | A, Y, VDD, VSS |
 
 NMOS and PMOS gates are separate poly, and every net that joins the two halves crosses a channel between them on Metal2 only. A block can therefore run the inner sides of a p+ and an n+ guard ring through that channel without cutting a gate or an output.
 
@@ -56,8 +59,8 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | Folder | Contents |
 |---|---|
 | `lib/nonaring/` | generator package (`package require nonaring`) and `rules.tcl` |
-| `layout/` | one Magic Tcl script per cell |
-| `netlist/` | schematic netlists |
+| `layout/` | Magic Tcl scripts that draw the cells |
+| `netlist/` | schematic netlists; `decoders.tcl` writes the two decoder netlists from the generators' gate plans |
 | `bench/` | ngspice benches; `bench/path/` for the critical path, `bench/loop/` and `bench/sensitivity/` for studies |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | test runner and tests, `cases/`, `fixtures/`, `faults/` |
