@@ -180,5 +180,10 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 241 s (4.0 minutes)
      - 231 tests, eight cells through drc, lvs and pex with the 0.41 um sensitive tri-state, the same benches at five corners, and the decode_swapped fault; six loop runs of the sensitivity study shared the machine's other six cores
      - SIGNOFF OPEN
+   * - ``.ci/run`` at commit 4cd79f0
+     - 2
+     - 284 s (4.7 minutes)
+     - 266 tests, eleven cells through drc, lvs and pex (with length_decoder, sensitivity_decoder and output_buffer), the tri-state, ring, pair, pair-select, strip, decoder and buffer benches at five corners, and the decode_swapped and decoder_swapped faults; three timing runs of the TRO schematic shared the machine's other cores
+     - SIGNOFF OPEN
 
 Every open item of these runs stands in ``signoff/pending``. The TRO's own benches will dominate the budget once they exist.
