@@ -1,0 +1,150 @@
+TRO Length codes
+* ------------------------------------------------------------------------------
+* length.spice  Span and monotonic Length steps of the TRO
+* ------------------------------------------------------------------------------
+* Every Length code 0 to 7 at Sensitivity 0 and at 7, CLK into 30 fF. Each code
+* is set while EN is low, and its transient starts from the operating point
+* with EN low, so every loop starts from rest (case C-1). EN rises at 0.2 ns.
+* The frequency is taken between the rising 90 % crossings of CLK that end
+* the settling periods and the measured periods; a code whose CLK does not
+* reach 90 % and 10 % of the supply there fails its measure, and the run with
+* it. A coarse probe of code (0, 0) gives its period first; each code runs
+* for its period estimated from that one, with a sensitive cell counted as
+* 1.1 times the delay ratio that Length 0 shows between Sensitivity 0 and 7
+* (five times before that is measured), so the window is not short; a
+* sensitive cell slower than five nominal ones fails the run. The time step is
+* capped at the (0, 0) period over step_div. Each code prints freqSL, its
+* frequency in MHz at Sensitivity S and Length L.
+
+.param step_div = 50
+.param settle = 1
+.param measured = 1
+
+vsupply vdd  0 {vdd}
+vground vss  0 0
+ven     en   0 pwl(0 0 0.2n 0 0.22n {vdd})
+vlen0   len0 0 0
+vlen1   len1 0 0
+vlen2   len2 0 0
+vsen0   sen0 0 0
+vsen1   sen1 0 0
+vsen2   sen2 0 0
+vdiv    div  0 {step_div}
+vsettle nset 0 {settle}
+vmeas   nmea 0 {measured}
+
+xtro    en len0 len1 len2 sen0 sen1 sen2 clk vdd vss tro
+cload   clk vss 30f
+
+.control
+set num_threads=1
+op
+let vsup = v(vdd)
+set vsup = "$&vsup"
+let x = v(div)
+set div = "$&x"
+let x = v(nset)
+set settle = "$&x"
+let x = v(nmea)
+set measured = "$&x"
+let x = $settle + 1
+set first = "$&x"
+let x = $settle + $measured + 1
+set last = "$&x"
+let v10 = 0.1 * $vsup
+let v90 = 0.9 * $vsup
+set v10 = "$&v10"
+set v90 = "$&v90"
+
+* Probe: code (0, 0) for 30 ns at a 200 ps cap, three periods of the slowest
+* corner, gives the period that sets the step cap and the windows. A
+* sensitive cell counts as five nominal ones until r is measured, so that a
+* cell much slower than designed still gives a figure.
+save clk
+tran 200p 30n 0 200p
+meas tran t_first when v(clk)=$v90 rise=$first
+meas tran t_last  when v(clk)=$v90 rise=$last
+let p = (t_last - t_first) / $measured
+set period0 = "$&p"
+set simulated = 30
+set ratio = 5
+destroy all
+foreach sens 0 7
+  foreach len 0 1 2 3 4 5 6 7
+    * Code levels
+    let b = ($len - 2 * floor($len / 2)) * $vsup
+    alter vlen0 dc = $&b
+    let b = (floor($len / 2) - 2 * floor($len / 4)) * $vsup
+    alter vlen1 dc = $&b
+    let b = floor($len / 4) * $vsup
+    alter vlen2 dc = $&b
+    let b = ($sens - 2 * floor($sens / 2)) * $vsup
+    alter vsen0 dc = $&b
+    let b = (floor($sens / 2) - 2 * floor($sens / 4)) * $vsup
+    alter vsen1 dc = $&b
+    let b = floor($sens / 4) * $vsup
+    alter vsen2 dc = $&b
+
+    * Period estimate in units of the (0, 0) period: 9.5 cell delays at
+    * Length 0, two more per Length code, each sensitive cell as two
+    let active = 4 + $len
+    let sensitive = 2 * min($sens, active)
+    let delays = 1.5 + 2 * active + ($ratio - 1) * sensitive
+    let window = 0.2e-9 + ($settle + $measured + 1) * $period0 * delays / 9.5
+    let cap = $period0 / $div
+    save clk
+    tran $&cap $&window 0 $&cap
+    let x = $simulated + 1e9 * window
+    set simulated = "$&x"
+    meas tran t_first when v(clk)=$v90 rise=$first
+    meas tran t_last  when v(clk)=$v90 rise=$last
+    meas tran t_low   when v(clk)=$v10 fall=$last
+    * (t_low gt 0) is 1; it ties the figure to the 10 % measure
+    let f = 1e-6 * $measured / (t_last - t_first) * (t_low gt 0)
+    set f$sens$len = "$&f"
+    echo "freq$sens$len = $&f"
+    * The (0, 7) period against the (0, 0) period gives the delay ratio r of
+    * a sensitive cell, from 1.5 + 8 r delays against 9.5; the later windows
+    * count a sensitive cell as 1.1 r
+    let p = (t_last - t_first) / $measured
+    if $len = 0
+      if $sens = 0
+        set period00 = "$&p"
+      end
+      if $sens = 7
+        let r = 1.1 * (9.5 * p / $period00 - 1.5) / 8
+        set ratio = "$&r"
+      end
+    end
+    destroy all
+  end
+end
+
+* Span, the smaller of Sensitivity 0 and 7, and the smallest step; fSL is
+* the frequency in MHz at Sensitivity S and Length L
+let span0 = $f00 / $f07
+let span7 = $f70 / $f77
+let span = min(span0, span7)
+let steps = vector(14)
+let steps[0]  = 100 * ($f00 - $f01) / $f00
+let steps[1]  = 100 * ($f01 - $f02) / $f01
+let steps[2]  = 100 * ($f02 - $f03) / $f02
+let steps[3]  = 100 * ($f03 - $f04) / $f03
+let steps[4]  = 100 * ($f04 - $f05) / $f04
+let steps[5]  = 100 * ($f05 - $f06) / $f05
+let steps[6]  = 100 * ($f06 - $f07) / $f06
+let steps[7]  = 100 * ($f70 - $f71) / $f70
+let steps[8]  = 100 * ($f71 - $f72) / $f71
+let steps[9]  = 100 * ($f72 - $f73) / $f72
+let steps[10] = 100 * ($f73 - $f74) / $f73
+let steps[11] = 100 * ($f74 - $f75) / $f74
+let steps[12] = 100 * ($f75 - $f76) / $f75
+let steps[13] = 100 * ($f76 - $f77) / $f76
+let min_step_pct = vecmin(steps)
+print span0 span7 span min_step_pct
+let simulated_ns = $simulated
+print simulated_ns
+quit
+.endc
+
+.end

@@ -1,0 +1,49 @@
+TRO mismatch
+* ------------------------------------------------------------------------------
+* mc.spice  Frequency at Length 4, Sensitivity 4, for the mismatch samples
+* ------------------------------------------------------------------------------
+* One sample a run. The code is set by the sources' levels before the
+* operating point, with EN low (case C-1). The frequency is taken between
+* the rising 90 % crossings of CLK after one settling period. The window is
+* three periods of 10 ns, about 1.1 times the period at tt, 1.2 V (9.2 ns);
+* the step cap is step_ps.
+
+.param step_ps = 100
+
+vsupply vdd  0 {vdd}
+vground vss  0 0
+ven     en   0 pwl(0 0 0.2n 0 0.22n {vdd})
+vlen0   len0 0 0
+vlen1   len1 0 0
+vlen2   len2 0 {vdd}
+vsen0   sen0 0 0
+vsen1   sen1 0 0
+vsen2   sen2 0 {vdd}
+vcap    capn 0 {step_ps}
+
+xtro    en len0 len1 len2 sen0 sen1 sen2 clk vdd vss tro
+cload   clk vss 30f
+
+.control
+set num_threads=1
+op
+let vsup = v(vdd)
+set vsup = "$&vsup"
+let x = v(capn) * 1e-12
+set cap = "$&x"
+let v90 = 0.9 * $vsup
+let v10 = 0.1 * $vsup
+set v90 = "$&v90"
+set v10 = "$&v10"
+save clk
+tran $cap 30.2n 0 $cap
+meas tran t_first when v(clk)=$v90 rise=2
+meas tran t_last  when v(clk)=$v90 rise=3
+meas tran t_low   when v(clk)=$v10 fall=3
+* (t_low gt 0) is 1; it ties the figure to the 10 % measure
+let freq_mhz = 1e-6 / (t_last - t_first) * (t_low gt 0)
+print freq_mhz
+quit
+.endc
+
+.end
