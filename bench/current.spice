@@ -10,7 +10,7 @@ TRO supply current
 * ss, 1.08 V, 125 C) with margin; the row runs it at 1.2 V. The step cap is
 * step_ps.
 
-.param step_ps = 50
+.param step_ps = 100
 
 vsupply vdd  0 {vdd}
 vground vss  0 0

@@ -16,7 +16,7 @@ TRO Length codes
 * capped at the (0, 0) period over step_div. Each code prints freqSL, its
 * frequency in MHz at Sensitivity S and Length L.
 
-.param step_div = 50
+.param step_div = 25
 .param settle = 1
 .param measured = 1
 

@@ -8,7 +8,7 @@ TRO mismatch
 * three periods of 10 ns, about 1.1 times the period at tt, 1.2 V (9.2 ns);
 * the step cap is step_ps.
 
-.param step_ps = 100
+.param step_ps = 200
 
 vsupply vdd  0 {vdd}
 vground vss  0 0

@@ -12,7 +12,7 @@ TRO start-up
 * sets the step cap (period over step_div) and the windows. A CLK that never
 * falls to 10 %, or never reaches 90 % again, fails its measure and the run.
 
-.param step_div = 50
+.param step_div = 25
 
 vsupply vdd  0 {vdd}
 vground vss  0 0
