@@ -60,7 +60,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - ``doc/crossings.rst``.
      - not built yet
 
-The document's second part, written after the first cells, adds findings DR-8 to DR-12. DR-8 and DR-10 concern the sensitive variant and stand below; DR-9, DR-11 and DR-12 belong to the TRO benches, the own checks and the fault entry, and are entered with the issues that build those parts.
+The document's second part, written after the first cells, adds findings DR-8 to DR-12. DR-8 and DR-10 concern the sensitive variant, DR-9 the cost of the TRO benches and DR-12 the fault entry; they stand below. DR-11 belongs to the own checks and is entered with the issue that builds them.
 
 .. list-table::
    :header-rows: 1
@@ -84,6 +84,18 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - The criterion is held at Length 4 and 7 on the loop, and the path depth keeps every corner's calibrated code at Length 4 or above.
      - ``tclsh bench/loop/loop_sensitivity.tcl run`` and ``report`` (Nonaring sensitive delay cell study, section 12), and the calibration's report of Length and residual per corner.
      - built in part: with the chosen 0.41 um input devices a code lies within 0.029 /V of the path at every corner at Length 4 and 7 (residual at most 0.70 %, at ss, Length 4; 0.022 /V and 0.53 % with 0.35 um); the path depth that keeps the calibrated code at Length 4 or above and the calibration are not built yet (``nonaring:study:calibration``)
+   * - DR-9
+     - With the long-channel cell the TRO benches were estimated at about 5,000 core-seconds, which with the path table and the cells does not fit 40 minutes on two cores.
+     - high
+     - Each bench has a short form, which signoff runs in CI, and a long form for the datasheet outside CI. The short form steps codes between transients that each start from the operating point with EN low, sizes each window from a coarse probe of code (0, 0) (three periods of the code's estimated length), caps the step at T0 / 25 with T0 the (0, 0) period, and takes one settling and one measured period. The long form halves the cap. The path table is committed, not simulated in CI.
+     - Timed runs on one core each: the TRO schematic at ss, Length 7, Sensitivity 7 for 100 ns took 148.5, 72.8 and 45.8 s at step caps of 20, 50 and 100 ps (46.604, 46.564 and 46.412 MHz). The length bench took 349, 514 and 997 s at tt and 351, 510 and 1053 s at ss with caps of T0 / 50, T0 / 100 and T0 / 200, on a machine shared with up to seven other runs. Section 4 gives the CI runs and the short-form figures against the long form.
+     - built on the schematic: the short form of every bench runs in CI (section 4). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO is not built; the extracted delay-cell ring at ss took 24 s against 20 s for its schematic, so the extracted benches are projected at about 1.2 times the schematic's cost before wiring resistance.
+   * - DR-12
+     - The turn-stage fault of the first plan (all four devices of R4's nominal D1 tri-state at 0.15 um) leaves the span near 2.3, so its fault entry could not fail the span row.
+     - high
+     - The fault undersizes the two input devices of the sensitive tri-state to 0.15 um (plan section 9.3), which lowers the span at Sensitivity 7; the design is not changed to help the catch.
+     - The fault study on the TRO schematic at every corner (Nonaring cell sheet, section 7.4) and the ``undersized_tristate`` fault entry of ``signoff run``.
+     - built on the schematic: the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The catch on the extracted TRO is open (``nonaring:fault:undersized_tristate``).
 
 Every finding not built yet has a row in ``signoff/pending``.
 
@@ -107,7 +119,7 @@ A second reading of the plan and the specification raised four cases, numbered h
      - high
      - LEN and SEN change only while EN is low, and EN stays low until the longest loop has settled. Benches step codes only with EN low.
      - ``tclsh bench/loop/code_step.tcl`` ran the schematic loop (start-up NAND, eleven delay pairs, ideal code sources) at tt, 1.20 V, 27 C, with SENS low and the stacked sensitive tri-state that was drawn before the sensitivity study, which loads each node more than the present one. Started at Length 7 it ran at 123.6 MHz. After a live step from Length 0 to 7 at four phases 1.05 ns apart, it ran at 375.1 MHz and 376.0 MHz at two of them (three edges) and at 123.6 MHz at the other two. With EN held low across the step it ran at 123.6 MHz.
-     - case shown and the rule written; the TRO benches that must follow it are not built yet (``nonaring:case:code_change_enable_low``)
+     - built: every TRO bench (length, sensitivity, startup, current, standby and mc in ``bench/``) sets its codes between transients, and each transient starts from the operating point with EN low, which is the settled state of every loop (Nonaring cell sheet, section 7.2)
    * - C-2
      - A code fitted at 27 C with 0.5 % margin can put a tt die above its path at -40 C or 125 C if f_tro / f_path drifts with temperature, while every track row still passes.
      - high
