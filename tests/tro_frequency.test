@@ -6,6 +6,8 @@ namespace import ::tcltest::*
 configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# Cases are written under build/, never into the work tree
+configure -tmpdir [file join $root build tests tro_frequency]
 set script [file join $root doc figures tro_frequency.py]
 set maker [file join $root tests cases tro_frequency make_good.py]
 
@@ -89,4 +91,5 @@ test no-folder "a folder that does not exist fails" -body {
     list $status [string match "*no run log*" $output]
 } -result {1 1}
 
+file delete -force [tcltest::temporaryDirectory]
 cleanupTests
