@@ -14,11 +14,15 @@ GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
             build/gds/delay_cell.gds build/gds/decode_inverter.gds \
             build/gds/decode_nand.gds build/gds/delay_pair.gds \
             build/gds/length_decoder.gds build/gds/sensitivity_decoder.gds \
-            build/gds/output_buffer.gds
+            build/gds/output_buffer.gds build/gds/guarded_delay_cell.gds \
+            build/gds/tristate_row.gds
 
-.PHONY: all build netlists signoff test clean
+.PHONY: all build netlists check signoff test clean
 
-all: build signoff
+# Cells that carry guard rings, held to checks/guard_ring.py
+RINGED   := guarded_delay_cell tristate_row
+
+all: build check signoff
 
 build: $(GDS)
 
@@ -37,9 +41,18 @@ build/gds/decode_inverter.gds build/gds/decode_nand.gds build/gds/delay_pair.gds
 build/gds/length_decoder.gds build/gds/sensitivity_decoder.gds build/gds/output_buffer.gds &: layout/logic.tcl $(LIBRARY)
 	$(MAGIC) layout/run.tcl $< </dev/null
 
+build/gds/guarded_delay_cell.gds build/gds/tristate_row.gds &: layout/guarded.tcl $(LIBRARY)
+	$(MAGIC) layout/run.tcl $< </dev/null
+
 # The decoder netlists are generated from the gate plans that the layout uses
 netlists: $(LIBRARY) netlist/decoders.tcl
 	tclsh netlist/decoders.tcl
+
+check: build
+	@test -n "$(PYTHON_EXE)" || { echo "check: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	@status=0; for cell in $(RINGED); do \
+	    $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
 
 signoff: build
 	$(SIGNOFF)

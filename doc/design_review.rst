@@ -27,8 +27,8 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
      - high
      - Every cell signed off alone has a p+ tap strip under VSS and an n+ tap strip in NWell under VDD. Every transistor group of the TRO sits inside its rings.
-     - ``signoff run`` drc and lvs of every cell; ``make check-guard`` on the clean TRO.
-     - built for the eight cells signed off so far; the ring check is not built yet
+     - ``signoff run`` drc and lvs of every cell; ``make check`` (``checks/guard_ring.py``) on every cell that carries rings, and on the clean TRO once it is drawn.
+     - built for the cells signed off so far; the ring check runs on guarded_delay_cell and tristate_row (Nonaring cell sheet, sections 8 and 9). The TRO layout and its rings are not drawn yet (``nonaring:fault:guard_ring_removed``)
    * - DR-3
      - Narrowing only the input PMOS of R4's D1 tri-state leaves the span near 2.1, so the fault is not caught.
      - high
@@ -60,7 +60,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - ``doc/crossings.rst``.
      - not built yet
 
-The document's second part, written after the first cells, adds findings DR-8 to DR-12. DR-8 and DR-10 concern the sensitive variant, DR-9 the cost of the TRO benches and DR-12 the fault entry; they stand below. DR-11 belongs to the own checks and is entered with the issue that builds them.
+The document's second part, written after the first cells, adds findings DR-8 to DR-12. DR-8 and DR-10 concern the sensitive variant, DR-9 the cost of the TRO benches, DR-11 the own layout checks and DR-12 the fault entry; they stand below.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,12 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - Each bench has a short form, which signoff runs in CI, and a long form for the datasheet outside CI. The short form steps codes between transients that each start from the operating point with EN low, sizes each window from a coarse probe of code (0, 0) (three periods of the code's estimated length), caps the step at T0 / 25 with T0 the (0, 0) period, and takes one settling and one measured period. The long form halves the cap. The path table is committed, not simulated in CI.
      - Timed runs on one core each: the TRO schematic at ss, Length 7, Sensitivity 7 for 100 ns took 148.5, 72.8 and 45.8 s at step caps of 20, 50 and 100 ps (46.604, 46.564 and 46.412 MHz). The length bench took 349, 514 and 997 s at tt and 351, 510 and 1053 s at ss with caps of T0 / 50, T0 / 100 and T0 / 200, on a machine shared with up to seven other runs. Section 4 gives the CI runs and the short-form figures against the long form.
      - built on the schematic: the short form of every bench runs in CI (section 4). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO is not built; the extracted delay-cell ring at ss took 24 s against 20 s for its schematic, so the extracted benches are projected at about 1.2 times the schematic's cost before wiring resistance.
+   * - DR-11
+     - The plan asked for own checks of LU.b and of the spacing beside wide metal, but the kit's deck, which ``signoff`` runs on every cell, executes LU.b in its front-end pass and M1.e, M1.f, Mn.e, Mn.f and TM2.bR in its back-end pass, so the two scripts would repeat a check that ``signoff`` makes.
+     - medium
+     - Both checks and their pending rows are dropped. Only the guard-ring check is written, because no rule of the kit's deck fails when a ring is removed from a cell that has tap strips under its rails.
+     - The drc items of every cell in ``signoff run``, whose logs (``build/signoff/tro/drc/front.log`` and ``back.log``) list each of those rules as executed; the guard-ring check's cases in ``tests/guard_ring.test`` and the ``ring_removed`` fault entry of ``signoff run``.
+     - built: the drc logs of the run at the commit that added the guard-ring check list LU.b (front-end pass) and M1.e, M1.f, M2.e to M5.f and TM2.bR (back-end pass); ``checks/lub.py`` and ``checks/wide_space.py`` are not written, and ``make check`` runs ``checks/guard_ring.py`` on every cell that carries rings (Nonaring cell sheet, section 9)
    * - DR-12
      - The turn-stage fault of the first plan (all four devices of R4's nominal D1 tri-state at 0.15 um) leaves the span near 2.3, so its fault entry could not fail the span row.
      - high

@@ -405,4 +405,141 @@ test delay_pair-pins "pair pins reach their cells, and the turn joins FOUT to th
     lappend problems [drc_count]
 } -result 0
 
+# ------------------------------------------------------------------------------
+# Guard rings and dummy-edged rows
+# ------------------------------------------------------------------------------
+foreach {name options pattern} {
+    type         {-type q -box {0 0 2 2}}           {type = q is not a known ring type*}
+    box-count    {-box {0 0 2}}                     {box = {0 0 2} is not four coordinates*}
+    box-empty    {-box {0 0 0 2}}                   {box = {0 0 0 2} is empty}
+    box-reversed {-box {2 0 0 2}}                   {box = {2 0 0 2} is empty}
+    box-narrow   {-box {0 0 2 0.205}}               {box = {0 0 2 0.205} is narrower than the tap spacing 0.21 um (Act.b)}
+    box-off-grid {-box {0 0 2.002 2}}               {box = 2.002 um is off the 0.005 um grid*}
+    box-garbled  {-box {0 0 2u 2}}                  {box = 2u is not a number}
+    width-below  {-box {0 0 2 2} -width 0.295}      {width = 0.295 um is below the contacted tap width 0.3 um*}
+    width-text   {-box {0 0 2 2} -width wide}       {width = wide is not a number}
+} {
+    set parameter [lindex [split $name -] 0]
+    test guard_ring-$name "guard_ring rejects $options" -body {
+        failure guard_ring {*}$options
+    } -match glob -result [list [list NONARING PARAM guard_ring $parameter] "guard_ring: $pattern"]
+}
+
+foreach type {p n} {
+    foreach box {{0 0 2 2} {0 0 0.21 0.21} {0 0 5.005 0.63}} {
+        test drc-guard_ring-$type-[join $box _] "a $type ring round $box is clean in Magic's DRC" -body {
+            draw guard_ring -type $type -box $box
+            drc_count
+        } -result 0
+    }
+}
+
+test guard_ring-closed "the four sides of a ring are one node, and the box inside is not on it" -body {
+    set ring [draw guard_ring -type p -box {0 0 2 2}]
+    lassign [dict get $ring box] x1 y1 x2 y2
+    set nodes {}
+    foreach {x y} [list [expr {$x1 + 5}] 200 [expr {$x2 - 5}] 200 200 [expr {$y1 + 5}] 200 [expr {$y2 - 5}]] {
+        lappend nodes [node_at $x $y $carries(m1)]
+    }
+    list [llength [lsort -unique $nodes]] [lindex [probe 200 200 psd] 0]
+} -result {1 {}}
+
+foreach {name options pattern} {
+    unit         {-unit startup_nand}              {unit = startup_nand has no dummy form*}
+    count-zero   {-count 0}                        {count = 0 is not a whole number of 1 or more}
+    count-text   {-count four}                     {count = four is not a whole number of 1 or more}
+    pitch-below  {-pitch 1.0}                      {pitch = 1.0 um is below the unit width *}
+    pitch-grid   {-pitch 2.001}                    {pitch = 2.001 um is off the 0.005 um grid*}
+    options      {-options {-x 1}}                 {options set x, which the row places}
+    options-odd  {-options {-wn}}                  {options must come in -name value pairs}
+} {
+    set parameter [lindex [split $name -] 0]
+    test dummy_array-$name "dummy_array rejects $options" -body {
+        failure dummy_array {*}$options
+    } -match glob -result [list [list NONARING PARAM dummy_array $parameter] "dummy_array: $pattern"]
+}
+
+test dummy-flag "a stage rejects a dummy flag other than 0 or 1" -body {
+    failure tristate_inverter -dummy 2
+} -match glob -result [list {NONARING PARAM tristate_inverter dummy} "*dummy = 2 is not 0 or 1"]
+
+foreach {name options} {
+    abutted   {-count 4}
+    spaced    {-count 2 -pitch 3.5}
+    inverters {-unit inverter -count 3 -options {-fingers 2}}
+    fingers   {-count 2 -options {-fingers 2 -wn 1.0}}
+} {
+    test dummy_array-$name "dummies of $options are off, units are not tied, rails are whole" -body {
+        set row [draw dummy_array {*}$options]
+        set vss [pin_node $row VSS]
+        set vdd [pin_node $row VDD]
+        set problems {}
+        foreach dummy [dict get $row dummies] {
+            foreach side {nmos pmos} rail [list $vss $vdd] {
+                set stack [dict get $dummy $side]
+                foreach k [dict keys [dict get $stack gates]] {
+                    foreach gate_side {n s} {
+                        lassign [gate_point $stack $k $gate_side] x y
+                        set node [node_at $x $y poly]
+                        if {$node eq $rail} { break }
+                    }
+                    if {$node ne $rail} {
+                        lappend problems "$side gate $k of a dummy on $node"
+                    }
+                }
+                foreach index [lsearch -all [dict get $stack contacts] *] {
+                    if {[node_at {*}[contact_point $stack $index]] ne $rail} {
+                        lappend problems "$side contact $index of a dummy off its rail"
+                    }
+                }
+            }
+        }
+        foreach unit [dict get $row units] {
+            foreach name {A Y} {
+                if {[pin_node $unit $name] in [list $vss $vdd]} {
+                    lappend problems "unit pin $name on a rail"
+                }
+            }
+        }
+        lappend problems [llength [dict get $row units]] [drc_count]
+    } -match glob -result [list [dict get {abutted 4 spaced 2 inverters 3 fingers 2} $name] 0]
+}
+
+test tristate_row-pins "row pins lie on nets of their own, and both rings on their rails" -body {
+    set row [draw tristate_row]
+    set problems {}
+    set nodes {}
+    foreach index {1 2 3 4} {
+        foreach name {A EN ENB Y} {
+            lappend nodes [pin_node $row $name$index]
+        }
+    }
+    foreach name {VDD VSS} {
+        lappend nodes [pin_node $row $name]
+    }
+    if {[llength [lsort -unique $nodes]] != 18} {
+        lappend problems "pins share nodes"
+    }
+    foreach ring [dict get $row rings] rail {VSS VDD} {
+        foreach side [dict get $ring metal] {
+            lassign [nonaring::rect_center $side] x y
+            if {[node_at $x $y $carries(m1)] ne [pin_node $row $rail]} {
+                lappend problems "[dict get $ring type] ring side at ($x,$y) off $rail"
+            }
+        }
+    }
+    lappend problems [drc_count]
+} -result 0
+
+test guarded_delay_cell-rings "ring inner sides run in the channel, on the template's strips" -body {
+    set cell [draw guarded_delay_cell -tracks 0]
+    set template [dict get $cell template]
+    lassign [dict get $cell rings] p n
+    lassign [dict get $p inner] - - - p_inner
+    lassign [dict get $n inner] - n_inner - -
+    list [expr {[list $p_inner [expr {$p_inner + [nonaring::ring_width]}]] eq [dict get $template pring]}] \
+         [expr {[list [expr {$n_inner - [nonaring::ring_width]}] $n_inner] eq [dict get $template nring]}] \
+         [expr {[pin_node $cell D0] ne [pin_node $cell VSS]}] [drc_count]
+} -result {1 1 1 0}
+
 cleanupTests

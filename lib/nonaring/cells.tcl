@@ -69,6 +69,9 @@ proc nonaring::check_sizes {generator params} {
             check_grid $generator $name [dict get $params $name]
         }
     }
+    if {[dict exists $params dummy] && [dict get $params dummy] ni {0 1}} {
+        param_error $generator dummy "= [dict get $params dummy] is not 0 or 1"
+    }
     if {[dict exists $params tracks]} {
         set tracks [dict get $params tracks]
         if {![string is integer -strict $tracks] || $tracks < 0} {
@@ -122,7 +125,7 @@ proc nonaring::cell_frame {x1 x2 y0 template} {
 proc nonaring::tristate_inverter {args} {
     set params [options tristate_inverter {
         wn 0.5 wp 1.0 l 0.13 l_enable 0.13 depth 2 fingers 1
-        frame_wn 0 frame_wp 0 tracks 0 x 0 y 0
+        frame_wn 0 frame_wp 0 tracks 0 dummy 0 x 0 y 0
     } $args]
     check_sizes tristate_inverter $params
     check_length tristate_inverter l_enable [dict get $params l_enable]
@@ -138,8 +141,10 @@ proc nonaring::tristate_inverter {args} {
         [concat [lrepeat $inputs $l] [list $l_enable]] \
         [concat [lrepeat $inputs n] s] [concat [lrepeat $inputs s] n] \
         [concat [lrepeat $inputs l] [list $enable_pad]]]
-    dict set stage pins EN  [list m1 [dict get $stage nmos pads $inputs]]
-    dict set stage pins ENB [list m1 [dict get $stage pmos pads $inputs]]
+    if {!$dummy} {
+        dict set stage pins EN  [list m1 [dict get $stage nmos pads $inputs]]
+        dict set stage pins ENB [list m1 [dict get $stage pmos pads $inputs]]
+    }
     return $stage
 }
 
@@ -148,7 +153,7 @@ proc nonaring::tristate_inverter {args} {
 # ------------------------------------------------------------------------------
 proc nonaring::inverter {args} {
     set params [options inverter {
-        wn 0.5 wp 1.0 l 0.13 fingers 1 frame_wn 0 frame_wp 0 tracks 0 x 0 y 0
+        wn 0.5 wp 1.0 l 0.13 fingers 1 frame_wn 0 frame_wp 0 tracks 0 dummy 0 x 0 y 0
     } $args]
     check_sizes inverter $params
     return [draw_stage $params [list [dict get $params l]] n s l]
@@ -179,6 +184,27 @@ proc nonaring::draw_stage {params lengths nmos_sides pmos_sides pads} {
     set x2 [expr {max([lindex [dict get $nmos bbox] 2], [lindex [dict get $pmos bbox] 2]) \
                   + [cell_margin]}]
     lassign [cell_frame $x1 $x2 $y0 $template] vss vdd
+
+    # A dummy ties every contact and gate pad to the rail of its side
+    if {[dict exists $params dummy] && $dummy} {
+        foreach side {nmos pmos} rail [list $vss $vdd] {
+            set stack [set $side]
+            foreach contact [dict get $stack contacts] {
+                rail_strap $contact $rail
+            }
+            dict for {k pad} [dict get $stack pads] {
+                lassign $pad px1 - px2 -
+                set x [expr {($px1 + $px2) / 2}]
+                set half [expr {[rule Cnt.a] / 2}]
+                rail_strap [list [expr {$x - $half}] [lindex $pad 1] [expr {$x + $half}] [lindex $pad 3]] $rail
+            }
+        }
+        lassign [dict get $template channel] c1 c2
+        return [dict create bbox [list $x1 $y0 $x2 [expr {$y0 + [dict get $template top]}]] \
+                    pins [dict create VDD [list m1 $vdd] VSS [list m1 $vss]] \
+                    channel [list $x1 [expr {$y0 + $c1}] $x2 [expr {$y0 + $c2}]] \
+                    template $template nmos $nmos pmos $pmos]
+    }
 
     # Rail and output straps
     set outputs {}

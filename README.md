@@ -18,6 +18,8 @@ The cells signed off so far are listed below. Each carries a substrate tap under
 | length_decoder | LEN[2:0] into the one-hot turn lines and the thermometer of active pairs | LEN0 to LEN2, TURN4 to TURN11, ACT5 to ACT11, VDD, VSS |
 | sensitivity_decoder | SEN[2:0] into the thermometer of sensitive pairs | SEN0 to SEN2, SENS1 to SENS7, VDD, VSS |
 | output_buffer | two-stage buffer from the start-up NAND to CLK, for 30 fF | A, Y, VDD, VSS |
+| guarded_delay_cell | delay_cell with its NMOS in a p+ ring and its PMOS in an n+ ring | as delay_cell |
+| tristate_row | four tri-state inverters between two dummies, inside both rings | A1, EN1, ENB1, Y1 to A4, EN4, ENB4, Y4, VDD, VSS |
 
 NMOS and PMOS gates are separate poly, and every net that joins the two halves crosses a channel between them on Metal2 only. A block can therefore run the inner sides of a p+ and an n+ guard ring through that channel without cutting a gate or an output.
 
@@ -32,6 +34,7 @@ The project needs the tools below, all of which come with the chip machine. None
 | Magic 8.3 | runs the generators in batch and writes GDS |
 | Netgen | LVS, run by `signoff` |
 | KLayout | the kit's DRC deck, run by `signoff` |
+| KLayout's Python module, in the interpreter that `PYTHON_EXE` names | the guard-ring check, `checks/guard_ring.py` |
 | ngspice 45 | benches, run by `signoff` with one thread |
 | IHP SG13G2 PDK under `PDK_ROOT` | Magic technology, models and rule decks |
 | `signoff` | the sign-off command installed on the machine |
@@ -45,10 +48,10 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout from source into `build/` and runs `signoff run signoff/tro.toml` |
+| `make` | builds every layout from source into `build/`, runs the guard-ring check and runs `signoff run signoff/tro.toml` |
 | `make test` | runs the project's own tests and ends with `N passed, N failed` |
 
-`make build`, `make signoff` and `make clean` run the parts alone. CI runs `.ci/run`, which checks the tools, runs the tests, builds, signs off and prints `signoff/pending`.
+`make build`, `make check`, `make signoff` and `make clean` run the parts alone. `make check` runs `checks/guard_ring.py` on every built cell that carries guard rings and fails if any gate lies outside a closed, contacted ring of its type. CI runs `.ci/run`, which checks the tools, runs the tests, builds, runs `make check`, signs off and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -62,6 +65,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `layout/` | Magic Tcl scripts that draw the cells |
 | `netlist/` | schematic netlists; `decoders.tcl` writes the two decoder netlists from the generators' gate plans |
 | `bench/` | ngspice benches; `bench/path/` for the critical path, `bench/loop/` and `bench/sensitivity/` for studies |
+| `checks/` | the guard-ring check, KLayout Python run on the GDS that Magic writes |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | test runner and tests, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | design review table and design documents |
