@@ -22,7 +22,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - The budget is kept in simulated time from a timed extracted run at ss and Length 7, with a 40 minute design budget on two cores.
      - A timed ``.ci/run`` on two cores (section 4), and the cost of the extracted delay-cell ring.
-     - built for the cells so far; the TRO run is not timed yet. The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 14 ns, so two settling and three measured periods would take about 25 s, over the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
+     - built on the schematic, over budget: CI with the schematic TRO benches took 2594 s (43.2 minutes) on two cores at commit 77e553d, 3.2 minutes over the design budget, and the flat extracted TRO is not timed (section 4.1). The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 14 ns, so two settling and three measured periods would take about 25 s, over the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
    * - DR-2
      - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
      - high
@@ -89,13 +89,13 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - high
      - Each bench has a short form, which signoff runs in CI, and a long form for the datasheet outside CI. The short form steps codes between transients that each start from the operating point with EN low, sizes each window from a coarse probe of code (0, 0) (three periods of the code's estimated length), caps the step at T0 / 25 with T0 the (0, 0) period, and takes one settling and one measured period. The long form halves the cap. The path table is committed, not simulated in CI.
      - Timed runs on one core each: the TRO schematic at ss, Length 7, Sensitivity 7 for 100 ns took 148.5, 72.8 and 45.8 s at step caps of 20, 50 and 100 ps (46.604, 46.564 and 46.412 MHz). The length bench took 349, 514 and 997 s at tt and 351, 510 and 1053 s at ss with caps of T0 / 50, T0 / 100 and T0 / 200, on a machine shared with up to seven other runs. Section 4 gives the CI runs and the short-form figures against the long form.
-     - built on the schematic: the short form of every bench runs in CI (section 4). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO is not built; the extracted delay-cell ring at ss took 24 s against 20 s for its schematic, so the extracted benches are projected at about 1.2 times the schematic's cost before wiring resistance.
+     - built on the schematic: the short form of every bench runs in CI (section 4), which takes 43.2 minutes on two cores, 3.2 minutes over the 40 minute design budget (section 4.1, ``nonaring:budget:ci_time``). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO is not built; the extracted delay-cell ring at ss took 24 s against 20 s for its schematic, so the extracted benches are projected at about 1.2 times the schematic's cost before wiring resistance.
    * - DR-11
      - The plan asked for own checks of LU.b and of the spacing beside wide metal, but the kit's deck, which ``signoff`` runs on every cell, executes LU.b in its front-end pass and M1.e, M1.f, Mn.e, Mn.f and TM2.bR in its back-end pass, so the two scripts would repeat a check that ``signoff`` makes.
      - medium
      - Both checks and their pending rows are dropped. Only the guard-ring check is written, because no rule of the kit's deck fails when a ring is removed from a cell that has tap strips under its rails.
      - The drc items of every cell in ``signoff run``, whose logs (``build/signoff/tro/drc/front.log`` and ``back.log``) list each of those rules as executed; the guard-ring check's cases in ``tests/guard_ring.test`` and the ``ring_removed`` fault entry of ``signoff run``.
-     - built: the drc logs of the run at the commit that added the guard-ring check list LU.b (front-end pass) and M1.e, M1.f, M2.e to M5.f and TM2.bR (back-end pass); ``checks/lub.py`` and ``checks/wide_space.py`` are not written, and ``make check`` runs ``checks/guard_ring.py`` on every cell that carries rings (Nonaring cell sheet, section 9)
+     - built: the drc logs of the CI run at commit 77e553d list LU.b (front-end pass) and M1.e, M1.f, M2.e to M5.f and TM2.bR (back-end pass); ``checks/lub.py`` and ``checks/wide_space.py`` are not written, and ``make check`` runs ``checks/guard_ring.py`` on every cell that carries rings (Nonaring cell sheet, section 9)
    * - DR-12
      - The turn-stage fault of the first plan (all four devices of R4's nominal D1 tri-state at 0.15 um) leaves the span near 2.3, so its fault entry could not fail the span row.
      - high
@@ -168,7 +168,7 @@ A second reading of the plan and the specification raised four cases, numbered h
 4 Runs
 ======
 
-Each clean CI run below was made on a fresh clone of main beside a copy of the shared folder, with ``taskset -c 0,1 env CI=true bash .ci/run``. It runs the project's tests, builds every layout and runs ``signoff run signoff/tro.toml``.
+Each clean CI run below was made on a fresh clone of main beside a copy of the shared folder, with ``taskset -c 0,1 env CI=true bash .ci/run``. It runs the project's tests, builds every layout, runs ``make check`` (from commit 77e553d on) and runs ``signoff run signoff/tro.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -204,4 +204,119 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 266 tests, eleven cells through drc, lvs and pex (with length_decoder, sensitivity_decoder and output_buffer), the tri-state, ring, pair, pair-select, strip, decoder and buffer benches at five corners, and the decode_swapped and decoder_swapped faults; three timing runs of the TRO schematic shared the machine's other cores
      - SIGNOFF OPEN
 
-Every open item of these runs stands in ``signoff/pending``. The TRO's own benches will dominate the budget once they exist.
+   * - ``.ci/run`` at commit 36f0e83
+     - 2
+     - 2633 s (43.9 minutes)
+     - 274 tests, eleven cells through drc, lvs and pex, every bench above and the six TRO benches on the schematic at five corners (mc 30 samples at tt), and the decode_swapped, decoder_swapped and undersized_tristate faults; helper runs and test runs shared cores 0 and 1 for part of it
+     - SIGNOFF OPEN
+   * - ``.ci/run`` at commit 77e553d
+     - 2
+     - 2594 s (43.2 minutes)
+     - 327 tests, ``make check`` on guarded_delay_cell and tristate_row, thirteen cells through drc, lvs and pex, the same benches, and the four faults with ring_removed; nothing else ran on cores 0 and 1
+     - SIGNOFF OPEN
+
+Every open item of these runs stands in ``signoff/pending``.
+
+4.1 Cost of the TRO benches
+---------------------------
+
+The TRO benches of the run at commit 77e553d are listed below, one ngspice run a corner on one core. The seconds are taken from the first and last file times of each run folder, and the simulated time is the ``simulated_ns`` that each bench prints or, for the fixed windows, its transient length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated ns, tt / ss / ff / sf / fs
+     - Seconds, tt / ss / ff / sf / fs
+     - Core-seconds
+   * - length
+     - 5
+     - 484 / 729 / 337 / 477 / 486
+     - 193 / 205 / 202 / 218 / 193
+     - 1011
+   * - sensitivity
+     - 5
+     - 323 / 472 / 224 / 310 / 320
+     - 139 / 119 / 119 / 126 / 116
+     - 619
+   * - startup
+     - 5
+     - 70 / 91 / 57 / 69 / 70
+     - 36 / 30 / 39 / 49 / 40
+     - 194
+   * - current
+     - 5
+     - 19.7 each
+     - 22 / 12 / 17 / 18 / 16
+     - 85
+   * - standby
+     - 5
+     - operating points only
+     - 6 / 19 / 7 / 7 / 6
+     - 45
+   * - mc
+     - 30 (tt)
+     - 30.2 each
+     - 13 to 47 a sample
+     - 492
+   * - length in the undersized_tristate fault
+     - 5
+     - 639 / 1037 / 383 / 619 / 649
+     - 249 / 471 / 459 / 508 / 535
+     - 2222
+
+Spec took 1311 s and faults 1263 s of the run's 2594 s, and signoff started the faults after the spec. The fault's length runs cost twice the clean ones: the undersized cell makes the Sensitivity 0 loop faster, so T0 and with it the step cap are smaller, while the Sensitivity 7 codes run longer.
+
+The run misses the 40 minute design budget by 3.2 minutes and stays within the 60 minute limit. Two cuts were tried on copies of the project and rejected, with every code, corner and row kept:
+
+* No settling period (measuring from the first rising edge). The length bench at every corner printed the first period beside the measured one: they differ by -0.79 to +1.31 % at tt, -1.68 to +0.64 % at ss, -0.62 to +0.45 % at ff, -0.95 to +2.83 % at sf and -0.46 to +1.19 % at fs, more than the 0.1 % to which the figures are compared.
+* A step cap for each code of T0 / 25 times the code's loop length with every cell counted as nominal (2.47 T0 / 25 at Length 7). The length run at fs took 211 s against 193 s, so the cost did not fall, because ngspice's own step control sets most steps at the edges. The figures worsened: span 2.468 to 2.529 against 2.307 in the long form at tt, and the Sensitivity steps at Length 7 came out at exactly 2.0 % (tt) and 1.0 % (ss), a sign of the step quantising the period.
+
+Trimming the probe (30 ns) and the mc window (30.2 ns) to the 2.6 periods that the measures need would save about 3 % of the spec time and was not tried. The miss is listed in ``signoff/pending`` (``nonaring:budget:ci_time``).
+
+4.2 Short form against long form
+--------------------------------
+
+The long form halves the step cap of the short form until no frequency moves by more than 0.1 %. The length bench was run with ``signoff sim signoff/tro.toml length --schematic --corner C`` at caps of T0 / 50, T0 / 100 and T0 / 200 at tt and ss; the short form is the run at commit 77e553d (T0 / 25). The table gives each figure and the short form's difference from T0 / 200.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, T0 / 25
+     - tt, T0 / 50 / 100 / 200
+     - tt, difference
+     - ss, T0 / 25
+     - ss, T0 / 50 / 100 / 200
+     - ss, difference
+   * - freq00 (MHz)
+     - 268.85
+     - 284.53 / 286.49 / 287.47
+     - -6.5 %
+     - 170.39
+     - 175.73 / 177.70 / 178.12
+     - -4.3 %
+   * - freq77 (MHz)
+     - 73.81
+     - 75.28 / 75.61 / 75.72
+     - -2.5 %
+     - 45.58
+     - 46.37 / 46.55 / 46.60
+     - -2.2 %
+   * - span
+     - 2.316
+     - 2.309 / 2.308 / 2.307
+     - +0.4 %
+     - 2.317
+     - 2.310 / 2.305 / 2.304
+     - +0.5 %
+   * - min_step_pct
+     - 5.30
+     - 5.09 / 5.14 / 5.11
+     - +0.19 points
+     - 5.50
+     - 5.11 / 5.10 / 5.12
+     - +0.38 points
+
+From T0 / 100 to T0 / 200 freq00 still moved by 0.34 % at tt, so the long form has not converged to 0.1 %; by the trend T0 / 800 would be needed, and it was not run. The short form reads every frequency low, by up to 6.5 % at Length 0, and the span and the smallest step a little high. Against the rows' margins (span 0.30 above its 2.0, the smallest step 4.6 points above its 0.5 %) the differences are small, but the calibration and the track rows must not take frequencies from the short form.
