@@ -129,6 +129,11 @@ test metal1-missing "a side without Metal1 is reported on that side" -body {
         [string match "*, 1 failing" [summary $output]]
 } -result {1 1 1 1}
 
+test nested-outer-bad "a good inner ring passes when the outer ring is bad" -body {
+    lassign [check [case nested_outer_bad]] status output
+    list $status [summary $output]
+} -result {0 {guard_ring: nested_outer_bad: 2 gates (1 nmos, 1 pmos), 3 rings (2 p+, 1 n+), 0 failing}}
+
 test nested-bad "the innermost ring's faults are reported when no ring passes" -body {
     lassign [check [case nested_bad]] status output
     list $status [string match "*p+ ring has no contact over a stretch from (0.700, 0.700) to (3.340, 3.340) um*" $output]

@@ -205,6 +205,14 @@ def nested(outer_metal=True):
     return layers
 
 
+# A good inner p+ ring inside an outer one that lacks Metal1 over its top side
+def nested_outer_bad():
+    layers = base()
+    layers["metal1"] -= box(0.0, RING_SIZE - RING_WIDTH, RING_SIZE, RING_SIZE)
+    ring(layers, 0.7, 0.7, "p+", size=RING_SIZE - 1.4, centred=True)
+    return layers
+
+
 CASES = {
     "good":              lambda: base(),
     "pieces_abut":       lambda: base(pieces=True),
@@ -221,6 +229,7 @@ CASES = {
     "no_ring_layer":     lambda: base(p_ring=False, n_ring=False),
     "nested":            lambda: nested(),
     "nested_bad":        lambda: nested(outer_metal=False),
+    "nested_outer_bad":  nested_outer_bad,
 }
 
 
