@@ -268,12 +268,14 @@ The TRO benches of the run at commit 77e553d are listed below, one ngspice run a
 
 Spec took 1311 s and faults 1263 s of the run's 2594 s, and signoff started the faults after the spec. The fault's length runs cost twice the clean ones: the undersized cell makes the Sensitivity 0 loop faster, so T0 and with it the step cap are smaller, while the Sensitivity 7 codes run longer.
 
-The run misses the 40 minute design budget by 3.2 minutes and stays within the 60 minute limit. Two cuts were tried on copies of the project and rejected, with every code, corner and row kept:
+The run misses the 40 minute design budget by 3.2 minutes and stays within the 60 minute limit. Three cuts were tried and rejected, with every code, corner and row kept:
 
 * No settling period (measuring from the first rising edge). The length bench at every corner printed the first period beside the measured one: they differ by -0.79 to +1.31 % at tt, -1.68 to +0.64 % at ss, -0.62 to +0.45 % at ff, -0.95 to +2.83 % at sf and -0.46 to +1.19 % at fs, more than the 0.1 % to which the figures are compared.
 * A step cap for each code of T0 / 25 times the code's loop length with every cell counted as nominal (2.47 T0 / 25 at Length 7). The length run at fs took 211 s against 193 s, so the cost did not fall, because ngspice's own step control sets most steps at the edges. The figures worsened: span 2.468 to 2.529 against 2.307 in the long form at tt, and the Sensitivity steps at Length 7 came out at exactly 2.0 % (tt) and 1.0 % (ss), a sign of the step quantising the period.
 
-A third change was kept. ngspice's KLU solver in place of its default Sparse 1.3 (``options = "klu"`` under ``[spice]`` in ``signoff/tro.toml``) ran the length bench at ss in 178 s against 213 s and at ff in 200 s against 218 s, and the current bench at tt in 16.3 s against 18.7 s, each pair side by side on one core each, with every printed figure the same to the last digit. Trimming the probe (30 ns) and the mc window (30.2 ns) to the 2.6 periods that the measures need would save about 3 % of the spec time and was not tried.
+* ngspice's KLU solver in place of its default Sparse 1.3 (``options = "klu"`` under ``[spice]``). Side by side on one core each, it ran the length bench at ss in 178 s against 213 s and at ff in 200 s against 218 s, with every printed figure the same to the last digit. In a CI run at commit 5199918, stopped after the spec, the spec still took 1306 s, and its runs summed to 2607 core-seconds against 2590 at 77e553d (length 954 against 1011, sensitivity 683 against 619), so the gain did not hold over the whole set and the default solver was restored.
+
+Trimming the probe (30 ns) and the mc window (30.2 ns) to the 2.6 periods that the measures need would save about 3 % of the spec time and was not tried.
 
 4.2 Short form against long form
 --------------------------------
