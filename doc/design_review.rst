@@ -22,7 +22,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - The budget is kept in simulated time from a timed extracted run at ss and Length 7, with a 40 minute design budget on two cores.
      - A timed ``.ci/run`` on two cores (section 4), and the cost of the extracted delay-cell ring.
-     - built on the schematic, over budget: CI with the schematic TRO benches took 2594 s (43.2 minutes) on two cores at commit 77e553d, 3.2 minutes over the design budget, and the flat extracted TRO is not timed (section 4.1). The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 14 ns, so two settling and three measured periods would take about 25 s, over the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
+     - built on the schematic, over budget: CI with the schematic TRO benches took 2594 s and 2804 s (43.2 and 46.7 minutes) on two cores at commits 77e553d and 10ad69b, over the design budget, and the flat extracted TRO is not timed (section 4.1). The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 14 ns, so two settling and three measured periods would take about 25 s, over the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
    * - DR-2
      - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
      - high
@@ -89,7 +89,7 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - high
      - Each bench has a short form, which signoff runs in CI, and a long form for the datasheet outside CI. The short form steps codes between transients that each start from the operating point with EN low, sizes each window from a coarse probe of code (0, 0) (three periods of the code's estimated length), caps the step at T0 / 25 with T0 the (0, 0) period, and takes one settling and one measured period. The long form halves the cap. The path table is committed, not simulated in CI.
      - Timed runs on one core each: the TRO schematic at ss, Length 7, Sensitivity 7 for 100 ns took 148.5, 72.8 and 45.8 s at step caps of 20, 50 and 100 ps (46.604, 46.564 and 46.412 MHz). The length bench took 349, 514 and 997 s at tt and 351, 510 and 1053 s at ss with caps of T0 / 50, T0 / 100 and T0 / 200, on a machine shared with up to seven other runs. Section 4 gives the CI runs and the short-form figures against the long form.
-     - built on the schematic: the short form of every bench runs in CI (section 4), which takes 43.2 minutes on two cores, 3.2 minutes over the 40 minute design budget (section 4.1, ``nonaring:budget:ci_time``). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO is not built; the extracted delay-cell ring at ss took 24 s against 20 s for its schematic, so the extracted benches are projected at about 1.2 times the schematic's cost before wiring resistance.
+     - built on the schematic: the short form of every bench runs in CI (section 4), which takes 43.2 to 46.7 minutes on two cores, 3.2 to 6.7 minutes over the 40 minute design budget (section 4.1, ``nonaring:budget:ci_time``). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO is not built; the extracted delay-cell ring at ss took 24 s against 20 s for its schematic, so the extracted benches are projected at about 1.2 times the schematic's cost before wiring resistance.
    * - DR-11
      - The plan asked for own checks of LU.b and of the spacing beside wide metal, but the kit's deck, which ``signoff`` runs on every cell, executes LU.b in its front-end pass and M1.e, M1.f, Mn.e, Mn.f and TM2.bR in its back-end pass, so the two scripts would repeat a check that ``signoff`` makes.
      - medium
@@ -214,6 +214,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 2594 s (43.2 minutes)
      - 327 tests, ``make check`` on guarded_delay_cell and tristate_row, thirteen cells through drc, lvs and pex, the same benches, and the four faults with ring_removed; nothing else ran on cores 0 and 1
      - SIGNOFF OPEN
+   * - ``.ci/run`` at commit 10ad69b
+     - 2
+     - 2804 s (46.7 minutes)
+     - 328 tests and the same set as at 77e553d (drc 237 s, spec 1419 s, faults 1360 s); nothing else ran on the machine
+     - SIGNOFF OPEN
 
 Every open item of these runs stands in ``signoff/pending``.
 
@@ -268,7 +273,7 @@ The TRO benches of the run at commit 77e553d are listed below, one ngspice run a
 
 Spec took 1311 s and faults 1263 s of the run's 2594 s, and signoff started the faults after the spec. The fault's length runs cost twice the clean ones: the undersized cell makes the Sensitivity 0 loop faster, so T0 and with it the step cap are smaller, while the Sensitivity 7 codes run longer.
 
-The run misses the 40 minute design budget by 3.2 minutes and stays within the 60 minute limit. Three cuts were tried and rejected, with every code, corner and row kept:
+The run misses the 40 minute design budget by 3.2 minutes and stays within the 60 minute limit. The run at commit 10ad69b, with the same benches and a quiet machine, took 2804 s (46.7 minutes), so two runs of the same set differ by 8 %. Three cuts were tried and rejected, with every code, corner and row kept:
 
 * No settling period (measuring from the first rising edge). The length bench at every corner printed the first period beside the measured one: they differ by -0.79 to +1.31 % at tt, -1.68 to +0.64 % at ss, -0.62 to +0.45 % at ff, -0.95 to +2.83 % at sf and -0.46 to +1.19 % at fs, more than the 0.1 % to which the figures are compared.
 * A step cap for each code of T0 / 25 times the code's loop length with every cell counted as nominal (2.47 T0 / 25 at Length 7). The length run at fs took 211 s against 193 s, so the cost did not fall, because ngspice's own step control sets most steps at the edges. The figures worsened: span 2.468 to 2.529 against 2.307 in the long form at tt, and the Sensitivity steps at Length 7 came out at exactly 2.0 % (tt) and 1.0 % (ss), a sign of the step quantising the period.
