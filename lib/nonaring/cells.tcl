@@ -107,6 +107,17 @@ proc nonaring::m2_width {} {
     return [expr {[rule V1.a] + 2 * [rule Mn.c1]}]
 }
 
+# VDD and VSS pins of a row, from its first stage's rails to its last's
+proc nonaring::row_rails {first last} {
+    set pins [dict create]
+    foreach rail {VDD VSS} {
+        lassign [lindex [dict get $first pins $rail] 1] rx1 ry1
+        lassign [lindex [dict get $last pins $rail] 1] - - rx2 ry2
+        dict set pins $rail [list m1 [list $rx1 $ry1 $rx2 $ry2]]
+    }
+    return $pins
+}
+
 # Rails, taps and NWell over the full cell width
 proc nonaring::cell_frame {x1 x2 y0 template} {
     set vss [tap_rail p $x1 $x2 $y0]
@@ -386,11 +397,7 @@ proc nonaring::delay_cell {args} {
     }
     set first [dict get $stages 0N]
     set last [dict get $stages 1S]
-    foreach rail {VDD VSS} {
-        lassign [lindex [dict get $first pins $rail] 1] rx1 ry1
-        lassign [lindex [dict get $last pins $rail] 1] - - rx2 ry2
-        dict set pins $rail [list m1 [list $rx1 $ry1 $rx2 $ry2]]
-    }
+    set pins [dict merge $pins [row_rails $first $last]]
 
     lassign [dict get $first bbox] bx1 by1
     lassign [dict get $last bbox] - - bx2 by2

@@ -160,12 +160,7 @@ proc nonaring::dummy_array {args} {
 
     set first [lindex $units 0]
     set last [lindex $units end]
-    set pins [dict create]
-    foreach rail {VDD VSS} {
-        lassign [lindex [dict get $first pins $rail] 1] rx1 ry1
-        lassign [lindex [dict get $last pins $rail] 1] - - rx2 ry2
-        dict set pins $rail [list m1 [list $rx1 $ry1 $rx2 $ry2]]
-    }
+    set pins [row_rails $first $last]
     lassign [dict get $first bbox] bx1 by1
     lassign [dict get $last bbox] - - bx2 by2
     return [dict create bbox [list $bx1 $by1 $bx2 $by2] pins $pins \
