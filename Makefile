@@ -15,12 +15,12 @@ GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
             build/gds/decode_nand.gds build/gds/delay_pair.gds \
             build/gds/length_decoder.gds build/gds/sensitivity_decoder.gds \
             build/gds/output_buffer.gds build/gds/guarded_delay_cell.gds \
-            build/gds/tristate_row.gds
+            build/gds/tristate_row.gds build/gds/tro.gds
 
 .PHONY: all build netlists check signoff test clean
 
 # Cells that carry guard rings, held to checks/guard_ring.py
-RINGED   := guarded_delay_cell tristate_row
+RINGED   := guarded_delay_cell tristate_row tro
 
 all: build check signoff
 
@@ -42,6 +42,12 @@ build/gds/length_decoder.gds build/gds/sensitivity_decoder.gds build/gds/output_
 	$(MAGIC) layout/run.tcl $< </dev/null
 
 build/gds/guarded_delay_cell.gds build/gds/tristate_row.gds &: layout/guarded.tcl $(LIBRARY)
+	$(MAGIC) layout/run.tcl $< </dev/null
+
+# The TRO reads every cell it places from build/gds
+build/gds/tro.gds: layout/tro.tcl $(LIBRARY) build/gds/delay_pair.gds build/gds/startup_nand.gds \
+                   build/gds/output_buffer.gds build/gds/length_decoder.gds \
+                   build/gds/sensitivity_decoder.gds
 	$(MAGIC) layout/run.tcl $< </dev/null
 
 # The decoder netlists are generated from the gate plans that the layout uses

@@ -2,10 +2,10 @@
 * tro.spice  Telescopic tunable replica oscillator
 * ------------------------------------------------------------------------------
 * Start-up NAND, eleven delay pairs, the Length and Sensitivity decoders and
-* the output buffer (plan sections 4.1 and 4.4). Pairs 1 to 4 are always
-* active, pairs 1 to 3 never turn and pairs 8 to 11 are always nominal. The
-* NAND takes EN and the return of pair 1; its output starts the forward row
-* and drives the buffer. The return input of pair 11 is tied low, as the turn
+* the output buffer (Nonaring architecture, sections 4.1 and 4.4). Pairs 1
+* to 4 are always active, pairs 1 to 3 never turn and pairs 8 to 11 are
+* always nominal. The NAND takes EN and the return of pair 1; its output
+* starts the forward row and drives the buffer. The return input of pair 11 is tied low, as the turn
 * is taken in pair 11 itself at Length 7.
 .subckt tro EN LEN0 LEN1 LEN2 SEN0 SEN1 SEN2 CLK VDD VSS
 
@@ -29,4 +29,18 @@ xpair8  f7  f8   r9   r8   act8  turn8  VSS   VDD VSS delay_pair
 xpair9  f8  f9   r10  r9   act9  turn9  VSS   VDD VSS delay_pair
 xpair10 f9  f10  r11  r10  act10 turn10 VSS   VDD VSS delay_pair
 xpair11 f10 f11  VSS  r11  act11 turn11 VSS   VDD VSS delay_pair
+
+* Dummies at the ends of the pair row: a nominal tri-state after pair 11 in
+* each row, and a decode inverter before pair 1 in the return row. The node
+* between a dummy tri-state's series devices has no contact and floats.
+xmnf1 nfdummy VSS VSS     VSS sg13_lv_nmos w=0.5u l=0.13u
+xmnf2 VSS     VSS nfdummy VSS sg13_lv_nmos w=0.5u l=0.13u
+xmpf1 pfdummy VDD VDD     VDD sg13_lv_pmos w=1.0u l=0.13u
+xmpf2 VDD     VDD pfdummy VDD sg13_lv_pmos w=1.0u l=0.13u
+xmnr1 nrdummy VSS VSS     VSS sg13_lv_nmos w=0.5u l=0.13u
+xmnr2 VSS     VSS nrdummy VSS sg13_lv_nmos w=0.5u l=0.13u
+xmpr1 prdummy VDD VDD     VDD sg13_lv_pmos w=1.0u l=0.13u
+xmpr2 VDD     VDD prdummy VDD sg13_lv_pmos w=1.0u l=0.13u
+xmnl  VSS     VSS VSS     VSS sg13_lv_nmos w=0.15u l=0.13u
+xmpl  VDD     VDD VDD     VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends

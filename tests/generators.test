@@ -459,6 +459,19 @@ foreach {name options pattern} {
     } -match glob -result [list [list NONARING PARAM dummy_array $parameter] "dummy_array: $pattern"]
 }
 
+# The TRO's own options; its cells are not drawn before the options pass
+foreach {name options pattern} {
+    gap-grid   {-gap 1.503}   {gap = 1.503 um is off the 0.005 um grid*}
+    gap-text   {-gap wide}    {gap = wide is not a number}
+    gap-below  {-gap 0.2}     {gap = 0.2 um is below the Metal2 spacing 0.21 um (Mn.b)}
+    pairs      {-pairs 12}    {pairs is not a parameter (known: gap)}
+} {
+    set parameter [lindex [split $name -] 0]
+    test tro-$name "tro rejects $options" -body {
+        failure tro {*}$options
+    } -match glob -result [list [list NONARING PARAM tro $parameter] "tro: $pattern"]
+}
+
 test dummy-flag "a stage rejects a dummy flag other than 0 or 1" -body {
     failure tristate_inverter -dummy 2
 } -match glob -result [list {NONARING PARAM tristate_inverter dummy} "*dummy = 2 is not 0 or 1"]

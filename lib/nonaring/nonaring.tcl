@@ -5,7 +5,7 @@ namespace eval nonaring {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules draw mos tap cells pair logic ring} {
+foreach part {rules draw mos tap cells pair logic ring tro} {
     source [file join $nonaring::home $part.tcl]
 }
 

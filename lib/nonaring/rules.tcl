@@ -36,6 +36,7 @@ namespace eval nonaring {
         Mn.b      0.21   5.17
         Mn.c      0.005  5.17
         Mn.c1     0.05   5.17
+        Mn.d      0.144  5.17
         V1.a      0.19   5.19
         V1.b      0.22   5.19
         V1.c      0.01   5.19

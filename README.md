@@ -20,6 +20,7 @@ The cells signed off so far are listed below. Each carries a substrate tap under
 | output_buffer | two-stage buffer from the start-up NAND to CLK, for 30 fF | A, Y, VDD, VSS |
 | guarded_delay_cell | delay_cell with its NMOS in a p+ ring and its PMOS in an n+ ring | as delay_cell |
 | tristate_row | four tri-state inverters between two dummies, inside both rings | A1, EN1, ENB1, Y1 to A4, EN4, ENB4, Y4, VDD, VSS |
+| tro | the telescopic tunable replica oscillator: start-up NAND, eleven delay pairs in one row with dummies at both ends, both decoders and the output buffer, each group inside its p+ and n+ rings | EN, LEN0 to LEN2, SEN0 to SEN2, CLK, VDD, VSS |
 
 NMOS and PMOS gates are separate poly, and every net that joins the two halves crosses a channel between them on Metal2 only. A block can therefore run the inner sides of a p+ and an n+ guard ring through that channel without cutting a gate or an output.
 
