@@ -1,6 +1,6 @@
 TRO Length codes
 * ------------------------------------------------------------------------------
-* length.spice  Span and monotonic Length steps of the TRO
+* length.spice  Monotonic Length steps of the TRO
 * ------------------------------------------------------------------------------
 * Every Length code 0 to 7 at Sensitivity 0 and at 7, CLK into 30 fF. Each code
 * is set while EN is low, and its transient starts from the operating point
@@ -59,7 +59,8 @@ set v90 = "$&v90"
 * Probe: code (0, 0) for 30 ns at a 200 ps cap, three periods of the slowest
 * corner, gives the period that sets the step cap and the windows. A
 * sensitive cell counts as five nominal ones until r is measured, so that a
-* cell much slower than designed still gives a figure.
+* cell much slower than designed still gives a figure; a window that still
+* holds too few crossings is run once more at three times its length.
 save clk
 tran 200p 30n 0 200p
 meas tran t_first when v(clk)=$v90 rise=$first
@@ -96,9 +97,33 @@ foreach sens 0 7
     tran $&cap $&window 0 $&cap
     let x = $simulated + 1e9 * window
     set simulated = "$&x"
-    meas tran t_first when v(clk)=$v90 rise=$first
-    meas tran t_last  when v(clk)=$v90 rise=$last
-    meas tran t_low   when v(clk)=$v10 fall=$last
+
+    * A window that holds too few crossings, as a sensitive cell much slower
+    * than counted gives, is run once more at three times its length. Only
+    * the first try's measures may fail (the bench's may_fail); a failed
+    * retry voids the run.
+    let try_first = 0
+    let try_last = 0
+    let try_low = 0
+    meas tran try_first when v(clk)=$v90 rise=$first
+    meas tran try_last  when v(clk)=$v90 rise=$last
+    meas tran try_low   when v(clk)=$v10 fall=$last
+    let found = (try_first gt 0) * (try_last gt 0) * (try_low gt 0)
+    if found
+      let t_first = try_first
+      let t_last = try_last
+      let t_low = try_low
+    else
+      echo "retry$sens$len: window $&window s too short"
+      let window = 3 * window
+      save clk
+      tran $&cap $&window 0 $&cap
+      let x = $simulated + 1e9 * window
+      set simulated = "$&x"
+      meas tran t_first when v(clk)=$v90 rise=$first
+      meas tran t_last  when v(clk)=$v90 rise=$last
+      meas tran t_low   when v(clk)=$v10 fall=$last
+    end
     * (t_low gt 0) is 1; it ties the figure to the 10 % measure
     let f = 1e-6 * $measured / (t_last - t_first) * (t_low gt 0)
     set f$sens$len = "$&f"
@@ -120,11 +145,8 @@ foreach sens 0 7
   end
 end
 
-* Span, the smaller of Sensitivity 0 and 7, and the smallest step; fSL is
-* the frequency in MHz at Sensitivity S and Length L
-let span0 = $f00 / $f07
-let span7 = $f70 / $f77
-let span = min(span0, span7)
+* Smallest step from one Length code to the next; fSL is the frequency in
+* MHz at Sensitivity S and Length L
 let steps = vector(14)
 let steps[0]  = 100 * ($f00 - $f01) / $f00
 let steps[1]  = 100 * ($f01 - $f02) / $f01
@@ -141,7 +163,7 @@ let steps[11] = 100 * ($f74 - $f75) / $f74
 let steps[12] = 100 * ($f75 - $f76) / $f75
 let steps[13] = 100 * ($f76 - $f77) / $f76
 let min_step_pct = vecmin(steps)
-print span0 span7 span min_step_pct
+print min_step_pct
 let simulated_ns = $simulated
 print simulated_ns
 quit

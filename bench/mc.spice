@@ -5,8 +5,8 @@ TRO mismatch
 * One sample a run. The code is set by the sources' levels before the
 * operating point, with EN low (case C-1). The frequency is taken between
 * the rising 90 % crossings of CLK after one settling period. The window is
-* three periods of 10 ns, about 1.1 times the period at tt, 1.2 V (9.2 ns);
-* the step cap is step_ps.
+* three periods of 14 ns, about 1.1 times the period of the extracted TRO at
+* tt, 1.2 V (12.6 ns); the step cap is step_ps.
 
 .param step_ps = 200
 
@@ -36,7 +36,7 @@ let v10 = 0.1 * $vsup
 set v90 = "$&v90"
 set v10 = "$&v10"
 save clk
-tran $cap 30.2n 0 $cap
+tran $cap 42.2n 0 $cap
 meas tran t_first when v(clk)=$v90 rise=2
 meas tran t_last  when v(clk)=$v90 rise=3
 meas tran t_low   when v(clk)=$v10 fall=3
