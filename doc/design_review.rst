@@ -89,7 +89,7 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - high
      - Each bench has a short form, which signoff runs in CI, and a long form for the datasheet outside CI. The short form steps codes between transients that each start from the operating point with EN low, sizes each window from a coarse probe of code (0, 0) (three periods of the code's estimated length), caps the step at T0 / 25 with T0 the (0, 0) period, and takes one settling and one measured period. The long form halves the cap. The path table is committed, not simulated in CI.
      - Timed runs on one core each: the TRO schematic at ss, Length 7, Sensitivity 7 for 100 ns took 148.5, 72.8 and 45.8 s at step caps of 20, 50 and 100 ps (46.604, 46.564 and 46.412 MHz). The length bench took 349, 514 and 997 s at tt and 351, 510 and 1053 s at ss with caps of T0 / 50, T0 / 100 and T0 / 200, on a machine shared with up to seven other runs. Section 4 gives the CI runs and the short-form figures against the long form.
-     - built on the schematic: the short form of every bench runs in CI (section 4), which takes 43.2 to 46.7 minutes on two cores, 3.2 to 6.7 minutes over the 40 minute design budget (section 4.1, ``nonaring:budget:ci_time``). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO is not built; the extracted delay-cell ring at ss took 24 s against 20 s for its schematic, so the extracted benches are projected at about 1.2 times the schematic's cost before wiring resistance.
+     - built: the short form of every bench runs in CI (section 4). On the schematic CI took 43.2 to 46.7 minutes on two cores, over the 40 minute design budget (section 4.1); on the extracted TRO, with the span bench in place of the fault's length runs (DR-13), it took 36.6 minutes at commit 59b0cd5 (section 4.3). The long form has not converged to 0.1 %: from T0 / 100 to T0 / 200 the highest frequency still moved by 0.34 % at tt, so T0 / 800 would be needed by the trend, and was not run. The flat extracted TRO at ss, Length 7, Sensitivity 7 costs 1.01 to 1.34 times its schematic per simulated ns on one core (section 4.3).
    * - DR-11
      - The plan asked for own checks of LU.b and of the spacing beside wide metal, but the kit's deck, which ``signoff`` runs on every cell, executes LU.b in its front-end pass and M1.e, M1.f, Mn.e, Mn.f and TM2.bR in its back-end pass, so the two scripts would repeat a check that ``signoff`` makes.
      - medium
@@ -99,11 +99,72 @@ The document's second part, written after the first cells, adds findings DR-8 to
    * - DR-12
      - The turn-stage fault of the first plan (all four devices of R4's nominal D1 tri-state at 0.15 um) leaves the span near 2.3, so its fault entry could not fail the span row.
      - high
-     - The fault undersizes the two input devices of the sensitive tri-state to 0.15 um (plan section 9.3), which lowers the span at Sensitivity 7; the design is not changed to help the catch.
+     - The fault undersizes the two input devices of the sensitive tri-state to 0.15 um (Nonaring architecture, section 9.3), which lowers the span at Sensitivity 7; the design is not changed to help the catch.
      - The fault study on the TRO schematic at every corner (Nonaring cell sheet, section 7.4) and the ``undersized_tristate`` fault entry of ``signoff run``.
-     - built on the schematic: the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The catch on the extracted TRO is open (``nonaring:fault:undersized_tristate``).
+     - built: on the schematic the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The patch now changes the layout as well as the netlist, and on the extracted TRO the span at Sensitivity 7 falls to 1.928 to 1.952 (caught at every corner, Nonaring cell sheet, section 7.4).
 
 Every finding not built yet has a row in ``signoff/pending``.
+
+The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 and DR-17 are built with the layout; the others belong to the accurate step and the path table (DR-14, DR-16, DR-18), the calibration and the track bench (DR-15, DR-18, DR-19) and the jitter bench (DR-20), and each names the part that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-13
+     - The undersized_tristate fault is judged on the span row alone, but span came from the length bench, so the fault re-ran all 16 codes at five corners (1,263 s of the CI run at commit 77e553d).
+     - high
+     - ``bench/span.spice`` runs the four codes (Length 0 and 7 at Sensitivity 0 and 7) with the windows, step cap and crossings of the length bench, whose ``min_step_pct`` stays; the fault runs the span bench only.
+     - The span bench and the ``undersized_tristate`` fault entry in ``signoff run``, and the timed CI run on two cores with the extracted TRO (section 4).
+     - built: in the CI run at commit 59b0cd5 on two cores the fault's span runs took 743 core-seconds (five runs of four codes) against 2,222 for the length runs it made at commit 77e553d, and the whole run took 2,195 s (36.6 minutes, section 4)
+   * - DR-14
+     - The short form caps the step at T0 / 25 and reads absolute frequencies 2 to 6.5 % low, so a track or calibration figure taken so could pass a TRO that crosses its path.
+     - high
+     - Absolute frequencies use one run capped at 1/200 of the Length 0 period or less, or the extrapolation from 1/25 and 1/50, shown at one point against 1/800.
+     - The accurate-step deck writer and its comparison at Length 7, Sensitivity 7, ss, 1.08 V, 125 C (path-depth work), and the track bench's tests (calibration work).
+     - not built yet (``nonaring:study:calibration``, ``tro:spec:track_below``)
+   * - DR-15
+     - A search over every code is 4,800 TRO runs, about 50 core-hours at the accurate step.
+     - medium
+     - A delay model P = a + b k + c s + e [Length = 7] per condition, fitted on four codes and checked on two more per corner, ranks the codes for simulation.
+     - The model errors and the confirmation runs in the calibration document (calibration work).
+     - not built yet (``nonaring:study:calibration``)
+   * - DR-16
+     - A cap of 1/200 of a long code's own period is 2.6 to 3.5 times coarser per stage than at Length 0 and reads 0.3 to 0.6 % low.
+     - high
+     - Every cap is one absolute value per corner, supply and temperature, from the Length 0 period there, shared by every code. The short form already shares T0 / 25 across codes (``bench/span.spice``, ``bench/length.spice``, ``bench/sensitivity.spice``).
+     - The 1/800 comparison and a test of the track bench's deck writer that the cap does not follow the code (path-depth and calibration work).
+     - not built yet (``nonaring:study:calibration``)
+   * - DR-17
+     - The lock's span row read ``length.span``, so a separate span bench would leave the row without a figure, and with the track runs CI would reach 54 to 65 minutes on two cores.
+     - high
+     - The lock names ``span.span`` (limit unchanged, min 2.0); the project's copy of the limits matches it. Cuts are made only by measured means that drop no code, corner or row, and an over-run is listed.
+     - The lock check of ``signoff run`` (``signoff lock``), and the timed CI run on two cores with the extracted TRO (section 4); the 25 track runs are counted when the track bench exists.
+     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``, and the run took 2,195 s on two cores, within the 40 minute design budget; the track runs are not built yet, so their cost is not in it (``tro:spec:track_below``)
+   * - DR-18
+     - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
+     - high
+     - The calibrated code must hold δ, the stated sum of the residual errors. The path table's header carries checksums of its inputs, CI fails on a change, and a re-simulated point must agree within 0.02 %.
+     - Tests of the path table's header check with one changed input (path-table work), and the calibration document's statement of δ (calibration work).
+     - not built yet (``nonaring:study:calibration``)
+   * - DR-19
+     - Twice the model error is 0.54 %, but neighbouring codes lie 0.7 to 5 % apart, so the candidate window usually holds one code and can come up empty.
+     - medium
+     - Codes are simulated in order of predicted margin until a code that holds δ is bracketed by the next faster code that does not.
+     - Tests of the search on a made-up frequency table where the model's first choice fails, and the bracketing runs in the calibration document (calibration work).
+     - not built yet (``nonaring:study:calibration``)
+   * - DR-20
+     - 200 periods at Length 4, Sensitivity 4 are about 2,500 core-seconds, past signoff's 30 minute run limit, and the short form's numerical error drifts by more than the 2 ps row.
+     - medium
+     - The run is timed on the extracted TRO, its step chosen from a noiseless run whose period RMS lies well below 2 ps, its period count capped to the budget, and it prints the count and the uncertainty of the RMS.
+     - The noiseless run and the timed run, recorded in the datasheet (jitter work).
+     - not built yet (``nonaring:spec:jitter``)
 
 2 Cases from the second reading of the plan
 ===========================================
@@ -219,6 +280,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 2804 s (46.7 minutes)
      - 328 tests and the same set as at 77e553d (drc 237 s, spec 1419 s, faults 1360 s); nothing else ran on the machine
      - SIGNOFF OPEN
+   * - ``.ci/run`` at commit 59b0cd5
+     - 2
+     - 2195 s (36.6 minutes)
+     - 332 tests, ``make check`` on guarded_delay_cell, tristate_row and tro, fourteen cells through drc, lvs and pex with the TRO, every bench with the seven TRO benches (span added) on the extracted TRO, and six faults (guard_ring_removed and guard_ring_taps_removed added, undersized_tristate on the span bench); tests, build and ``make check`` 55 s, signoff 2138 s (drc 91 s, spec 1634 s, faults 504 s after the spec). The machine's other six cores ran the rc study and the cost runs of section 4.3 meanwhile.
+     - SIGNOFF OPEN
 
 Every open item of these runs stands in ``signoff/pending``.
 
@@ -327,3 +393,87 @@ The long form halves the step cap of the short form until no frequency moves by 
      - +0.38 points
 
 From T0 / 100 to T0 / 200 freq00 still moved by 0.34 % at tt, so the long form has not converged to 0.1 %; by the trend T0 / 800 would be needed, and it was not run. The short form reads every frequency low, by up to 6.5 % at Length 0, and the span and the smallest step a little high. Against the rows' margins (span 0.30 above its 2.0, the smallest step 4.6 points above its 0.5 %) the differences are small, but the calibration and the track rows must not take frequencies from the short form.
+
+4.3 Cost of the extracted TRO
+-----------------------------
+
+The flat extracted TRO (capacitance only, 1,026 devices and 3,076 capacitors) was run on one core at ss, 1.08 V, 125 C, Length 7, Sensitivity 7, for 100 ns, beside its schematic, with ``bench/cost/time_tro.sh VIEW CAP 7`` (``bench/cost/tro_77.spice``), core 7 of the machine; the other cores ran the rc study and, for the first runs, the CI run. The extracted netlist is that of the ``signoff run`` at the work tree of commit 59b0cd5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap
+     - Schematic: seconds, s per simulated ns, MHz
+     - Extracted: seconds, s per simulated ns, MHz
+     - Extracted over schematic
+   * - 20 ps
+     - 117.2, 1.172, 46.603
+     - 124.5, 1.245, 34.767
+     - 1.06
+   * - 50 ps, first pair
+     - 51.7, 0.517, 46.572
+     - 69.1, 0.691, 34.756
+     - 1.34
+   * - 50 ps, again on a quieter machine
+     - 44.2, 0.442, 46.572
+     - 49.9, 0.499, 34.756
+     - 1.13
+   * - 100 ps
+     - 44.8, 0.448, 46.427
+     - 45.3, 0.453, 34.710
+     - 1.01
+
+Per simulated ns the extracted TRO costs 1.01 to 1.34 times the schematic, and the extracted deck's two runs at 50 ps took 69.1 and 49.9 s as the machine's load changed, so the ratio is known only to that. The extracted loop runs 25 % slower (34.76 against 46.57 MHz at 50 ps), so it has fewer edges per ns, which offsets its larger netlist. The schematic's 50 ps run took 72.8 s in DR-9's measurement on the machine of that time.
+
+The TRO benches of the CI run at commit 59b0cd5 are listed below as in section 4.1, one ngspice run a corner on one core, seconds from the first and last file times of each run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated ns, tt / ss / ff / sf / fs
+     - Seconds, tt / ss / ff / sf / fs
+     - Core-seconds (schematic, 77e553d)
+   * - span
+     - 5
+     - 201 / 301 / 144 / 200 / 200
+     - 76 / 84 / 95 / 95 / 85
+     - 435 (new)
+   * - length
+     - 5
+     - 615 / 953 / 421 / 613 / 607
+     - 236 / 226 / 229 / 242 / 214
+     - 1148 (1011)
+   * - sensitivity
+     - 5
+     - 398 / 613 / 279 / 408 / 401
+     - 141 / 150 / 150 / 145 / 115
+     - 701 (619)
+   * - startup
+     - 5
+     - 81 / 111 / 64 / 81 / 81
+     - 32 / 32 / 36 / 48 / 34
+     - 182 (194)
+   * - current
+     - 5
+     - 19.7 each
+     - 12 / 13 / 13 / 15 / 13
+     - 65 (85)
+   * - standby
+     - 5
+     - operating points only
+     - 6 / 18 / 7 / 8 / 6
+     - 45 (45)
+   * - mc
+     - 30 (tt)
+     - 42.2 each
+     - 14 to 46 a sample
+     - 525 (492)
+   * - span in the undersized_tristate fault
+     - 5
+     - 244 / 637 / 169 / 244 / 246
+     - 173 / 92 / 162 / 157 / 159
+     - 743 (2222 for the length runs)
+
+At ss the fault's (7, 0) window (Sensitivity 7, Length 0) was too short for the undersized cell and was run once more at three times its length (``retry70`` in its log), which the 637 ns show. The spec took 1634 s and the faults 504 s of the run's 2195 s (36.6 minutes), within the 40 minute design budget, so ``nonaring:budget:ci_time`` is removed from ``signoff/pending``. No cut was tried in this run: the benches already take one settling and one measured period, and running the codes of one Sensitivity in one transient, with EN low across each step, was not tried. The 25 track runs at the accurate step (DR-17) are not built, and their cost is not in these figures.
