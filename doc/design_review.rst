@@ -285,6 +285,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 2195 s (36.6 minutes)
      - 332 tests, ``make check`` on guarded_delay_cell, tristate_row and tro, fourteen cells through drc, lvs and pex with the TRO, every bench with the seven TRO benches (span added) on the extracted TRO, and six faults (guard_ring_removed and guard_ring_taps_removed added, undersized_tristate on the span bench); tests, build and ``make check`` 55 s, signoff 2138 s (drc 91 s, spec 1634 s, faults 504 s after the spec). The machine's other six cores ran the rc study and the cost runs of section 4.3 meanwhile.
      - SIGNOFF OPEN
+   * - ``.ci/run`` at commit e26238d
+     - 2
+     - 2171 s (36.2 minutes)
+     - 343 tests (the cost script's tests added) and the same set as at 59b0cd5 (drc 83 s, spec 1626 s, faults 483 s); the rc study ran on four of the other cores
+     - SIGNOFF OPEN
 
 Every open item of these runs stands in ``signoff/pending``.
 

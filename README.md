@@ -67,6 +67,6 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `netlist/` | schematic netlists; `decoders.tcl` writes the two decoder netlists from the generators' gate plans |
 | `bench/` | ngspice benches; `bench/path/` for the critical path, `bench/loop/` and `bench/sensitivity/` for studies |
 | `checks/` | the guard-ring check, KLayout Python run on the GDS that Magic writes |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `signoff/` | sign-off configuration, locked limits, pending list, and `tro_rc.toml` for the wire-resistance study (not run in CI) |
 | `tests/` | test runner and tests, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | design review table and design documents |
