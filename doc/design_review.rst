@@ -22,13 +22,13 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - The budget is kept in simulated time from a timed extracted run at ss and Length 7, with a 40 minute design budget on two cores.
      - A timed ``.ci/run`` on two cores (section 4), and the cost of the extracted delay-cell ring.
-     - built on the schematic, over budget: CI with the schematic TRO benches took 2594 s and 2804 s (43.2 and 46.7 minutes) on two cores at commits 77e553d and 10ad69b, over the design budget, and the flat extracted TRO is not timed (section 4.1). The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 14 ns, so two settling and three measured periods would take about 25 s, over the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
+     - built: CI with the schematic TRO benches took 2594 s and 2804 s (43.2 and 46.7 minutes) on two cores at commits 77e553d and 10ad69b, over the design budget (section 4.1); with every TRO bench on the extracted TRO it took 2195 s and 2171 s (36.6 and 36.2 minutes) at commits 59b0cd5 and e26238d, within it, and the flat extracted TRO at ss, Length 7, Sensitivity 7 costs 0.45 to 1.25 s of one core a simulated nanosecond at caps of 100 to 20 ps (section 4.3). The track runs are not built and not counted yet. The extracted ring of 20 delay cells at ss took 10.9 s of one core for 30 ns (0.36 s a simulated nanosecond). A loop of 22 cells at ss and Length 7 has a period near 14 ns, so two settling and three measured periods would take about 25 s, over the 15 s a run that the plan allows. Codes may still be stepped inside one run, but only with EN low across each step (case C-1), which adds a restart to every step.
    * - DR-2
      - Cells signed off alone had no ties, so the kit's deck flags LU.b and Magic extracts each NWell as a floating net.
      - high
      - Every cell signed off alone has a p+ tap strip under VSS and an n+ tap strip in NWell under VDD. Every transistor group of the TRO sits inside its rings.
      - ``signoff run`` drc and lvs of every cell; ``make check`` (``checks/guard_ring.py``) on every cell that carries rings, and on the clean TRO once it is drawn.
-     - built for the cells signed off so far; the ring check runs on guarded_delay_cell and tristate_row (Nonaring cell sheet, sections 8 and 9). The TRO layout and its rings are not drawn yet (``nonaring:fault:guard_ring_removed``)
+     - built: the ring check runs on guarded_delay_cell, tristate_row and tro (Nonaring cell sheet, sections 7.5, 8 and 9), and the ``guard_ring_removed`` and ``guard_ring_taps_removed`` fault entries show it failing the TRO without its pair row's p+ ring or that ring's contacts
    * - DR-3
      - Narrowing only the input PMOS of R4's D1 tri-state leaves the span near 2.1, so the fault is not caught.
      - high
@@ -101,7 +101,7 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - high
      - The fault undersizes the two input devices of the sensitive tri-state to 0.15 um (Nonaring architecture, section 9.3), which lowers the span at Sensitivity 7; the design is not changed to help the catch.
      - The fault study on the TRO schematic at every corner (Nonaring cell sheet, section 7.4) and the ``undersized_tristate`` fault entry of ``signoff run``.
-     - built: on the schematic the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The patch now changes the layout as well as the netlist, and on the extracted TRO the span at Sensitivity 7 falls to 1.928 to 1.952 (caught at every corner, Nonaring cell sheet, section 7.4).
+     - built: on the schematic the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The patch now changes the layout as well as the netlist, and on the extracted TRO the span at Sensitivity 7 falls to 1.927 to 1.953 (caught at every corner, Nonaring cell sheet, section 7.4).
 
 Every finding not built yet has a row in ``signoff/pending``.
 

@@ -91,7 +91,7 @@ It was then set again from the extracted delay-cell ring with the sensitive tri-
 
 A depth of 50 gates was chosen, 0.6 % above the middle. By the same estimate, a path at 250 MHz would sit near Length 0 and leave almost no codes to calibrate the TRO below it (design review finding DR-5). The depth is the single variable ``depth`` in ``bench/path/chain.tcl``, and it is still 50 gates, so every figure of section 4 is for 50 gates.
 
-The middle of the Length range is no longer the rule. The revised plan (sections 4.3, 4.5 and 5) sets the depth so that every process corner calibrates at Length 4 or above, where one Sensitivity step moves the loop's S by little enough to follow the path (design review finding DR-10), with Length 7 still below the path at the corner's slowest supply and temperature. The depth is set first from the schematic TRO and again from the extracted TRO, and the calibration follows the final depth. Neither TRO exists yet, so the depth is not changed here (``nonaring:study:calibration`` in ``signoff/pending``). What follows is an estimate from the schematic loop of the Nonaring sensitive delay cell study (section 12.2), which has the chosen 0.41 um sensitive tri-state and the TRO's eleven pairs but ideal code sources, no decoders and no output buffer.
+The middle of the Length range is no longer the rule. The revised plan (sections 4.3, 4.5 and 5) sets the depth so that every process corner calibrates at Length 4 or above, where one Sensitivity step moves the loop's S by little enough to follow the path (design review finding DR-10), with Length 7 still below the path at the corner's slowest supply and temperature. The depth is set first from the schematic TRO and again from the extracted TRO, and the calibration follows the final depth. The extracted TRO now exists (Nonaring cell sheet, section 7.5), and at 50 gates the path lies between its Length 0 and 1 at Sensitivity 0 at every corner (section 7.3 there); the depth is not changed here (``nonaring:study:calibration`` in ``signoff/pending``). What follows is an estimate from the schematic loop of the Nonaring sensitive delay cell study (section 12.2), which has the chosen 0.41 um sensitive tri-state and the TRO's eleven pairs but ideal code sources, no decoders and no output buffer.
 
 At 50 gates the path is far too fast for that rule. The table gives, at each corner's own temperature, f_path at 50 gates (section 4), f_path at 112 gates (``tclsh bench/path/fpath.tcl -process P -vdd V -temp T -depth 112``, ten runs, one each) and the loop at Length 4 and 7 with Sensitivity 0 and 7 (``tclsh bench/loop/loop_sensitivity.tcl report long_l041``), all in MHz.
 
