@@ -249,8 +249,8 @@ proc nonaring::tro {args} {
     set top [dict get $template top]
     set vdd_top [expr {[dict get $template vdd_y] + [rail_height]}]
     set width [to_um $ring]
-    set loop_p [guard_ring -type p -width $width -box [lmap value [list \
-        $xl [expr {2 * $axis - $p1}] $xr $p1] {to_um $value}]]
+    guard_ring -type p -width $width -box [lmap value [list \
+        $xl [expr {2 * $axis - $p1}] $xr $p1] {to_um $value}]
     guard_ring -type n -width $width -box [lmap value [list $xl $n2 $xr $top] {to_um $value}]
     guard_ring -type n -width $width -box [lmap value [list \
         $xl [expr {2 * $axis - $top}] $xr [expr {2 * $axis - $n2}]] {to_um $value}]
@@ -399,23 +399,22 @@ proc nonaring::tro {args} {
     set turn_x [left_x [dict get $pins TURN]]
     set turn_y [center_y [dict get $pins TURN]]
     set column_y [lindex [dict get $template channel] 1]
+    # A line held at its rail in the pair (ACT of pairs 1 to 4, SENS of pairs
+    # 8 to 11) takes a Via1 on its pin instead of a drop
     for {set k 1} {$k <= $pairs} {incr k} {
         set x0 [dict get $pair_x $k]
-        if {$k <= 4} {
-            via 1 [expr {$x0 + $act_x}] $act_y
-        } else {
-            set y [dict get $track_y ACT$k]
-            drop [expr {$x0 + $act_x}] $act_y $y
-            via 2 [expr {$x0 + $act_x}] $y
-            dict lappend ends ACT$k [expr {$x0 + $act_x}]
-        }
-        if {$k >= 8} {
-            via 1 [expr {$x0 + $sens_x_pair}] $sens_y
-        } else {
-            set y [dict get $track_y SENS$k]
-            drop [expr {$x0 + $sens_x_pair}] $column_y $y
-            via 2 [expr {$x0 + $sens_x_pair}] $y
-            dict lappend ends SENS$k [expr {$x0 + $sens_x_pair}]
+        foreach {net fixed x pin_y from_y} [list \
+                ACT  [expr {$k <= 4}] $act_x       $act_y  $act_y \
+                SENS [expr {$k >= 8}] $sens_x_pair $sens_y $column_y] {
+            set x [expr {$x0 + $x}]
+            if {$fixed} {
+                via 1 $x $pin_y
+            } else {
+                set y [dict get $track_y $net$k]
+                drop $x $from_y $y
+                via 2 $x $y
+                dict lappend ends $net$k $x
+            }
         }
     }
 
@@ -526,5 +525,5 @@ proc nonaring::tro {args} {
 
     set bbox [list [expr {$buffer_x - $ring}] $strap_bottom \
                    [expr {$right_vdd_x1 + $strap_width}] [expr {$decoder_y + [dict get $length template top] + $ring}]]
-    return [dict create bbox $bbox pins $ports loop_p $loop_p pair_x $pair_x]
+    return [dict create bbox $bbox pins $ports pair_x $pair_x]
 }
