@@ -6,7 +6,7 @@ TRO mismatch
 * operating point, with EN low (case C-1). The frequency is taken between
 * the rising 90 % crossings of CLK after one settling period. The window is
 * three periods of 14 ns, about 1.1 times the period of the extracted TRO at
-* tt, 1.2 V (12.6 ns); the step cap is step_ps.
+* tt, 1.2 V (12.4 ns); the step cap is step_ps.
 
 .param step_ps = 200
 
