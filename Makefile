@@ -17,12 +17,12 @@ GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
             build/gds/output_buffer.gds build/gds/guarded_delay_cell.gds \
             build/gds/tristate_row.gds build/gds/tro.gds
 
-.PHONY: all build netlists check signoff test clean
+.PHONY: all build netlists check path path-table path-depth signoff test clean
 
 # Cells that carry guard rings, held to checks/guard_ring.py
 RINGED   := guarded_delay_cell tristate_row tro
 
-all: build check signoff
+all: build check signoff path
 
 build: $(GDS)
 
@@ -59,6 +59,18 @@ check: build
 	@status=0; for cell in $(RINGED); do \
 	    $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds || status=1; \
 	done; exit $$status
+
+# The committed path table against its inputs and one point run again
+path-table:
+	tclsh bench/path/table.tcl check
+
+# Depth margins of the committed TRO end codes against the table. The end
+# codes must come from the netlist that signoff extracts, so this runs after
+# signoff.
+path-depth:
+	tclsh bench/path/depth.tcl
+
+path: path-table path-depth
 
 signoff: build
 	$(SIGNOFF)

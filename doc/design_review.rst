@@ -83,7 +83,7 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - medium
      - The criterion is held at Length 4 and 7 on the loop, and the path depth keeps every corner's calibrated code at Length 4 or above.
      - ``tclsh bench/loop/loop_sensitivity.tcl run`` and ``report`` (Nonaring sensitive delay cell study, section 12), and the calibration's report of Length and residual per corner.
-     - built in part: with the chosen 0.41 um input devices a code lies within 0.029 /V of the path at every corner at Length 4 and 7 (residual at most 0.70 %, at ss, Length 4; 0.022 /V and 0.53 % with 0.35 um); the path depth that keeps the calibrated code at Length 4 or above and the calibration are not built yet (``nonaring:study:calibration``)
+     - built in part: with the chosen 0.41 um input devices a code lies within 0.029 /V of the path at every corner at Length 4 and 7 (residual at most 0.70 %, at ss, Length 4; 0.022 /V and 0.53 % with 0.35 um); the path depth that keeps the calibrated code at Length 4 or above is set at 138 gates from the extracted TRO (Nonaring critical-path replica, section 3), and the calibration is not built yet (``nonaring:study:calibration``)
    * - DR-9
      - With the long-channel cell the TRO benches were estimated at about 5,000 core-seconds, which with the path table and the cells does not fit 40 minutes on two cores.
      - high
@@ -127,8 +127,8 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - The short form caps the step at T0 / 25 and reads absolute frequencies 2 to 6.5 % low, so a track or calibration figure taken so could pass a TRO that crosses its path.
      - high
      - Absolute frequencies use one run capped at 1/200 of the Length 0 period or less, or the extrapolation from 1/25 and 1/50, shown at one point against 1/800.
-     - The accurate-step deck writer and its comparison at Length 7, Sensitivity 7, ss, 1.08 V, 125 C (path-depth work), and the track bench's tests (calibration work).
-     - not built yet (``nonaring:study:calibration``, ``tro:spec:track_below``)
+     - ``bench/tro/frequency.tcl``, the one deck writer of every absolute TRO frequency, with ``tests/tro_accurate.test``, and its comparison at Length 7, Sensitivity 7, ss, 1.08 V, 125 C (Nonaring critical-path replica, section 7); the track bench's tests (calibration work).
+     - built for the path depth: the cap of 1/205 of the Length 0 period reads 34.7598 MHz against 34.7698 MHz at 1/800 (-0.029 %) in 84.7 s of core time, and the extrapolation from 1/25 and 1/50 reads +0.029 % in 87.3 s. The track bench is not built (``tro:spec:track_below``).
    * - DR-15
      - A search over every code is 4,800 TRO runs, about 50 core-hours at the accurate step.
      - medium
@@ -139,8 +139,8 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - A cap of 1/200 of a long code's own period is 2.6 to 3.5 times coarser per stage than at Length 0 and reads 0.3 to 0.6 % low.
      - high
      - Every cap is one absolute value per corner, supply and temperature, from the Length 0 period there, shared by every code. The short form already shares T0 / 25 across codes (``bench/span.spice``, ``bench/length.spice``, ``bench/sensitivity.spice``).
-     - The 1/800 comparison and a test of the track bench's deck writer that the cap does not follow the code (path-depth and calibration work).
-     - not built yet (``nonaring:study:calibration``)
+     - The 1/800 comparison above, and ``deck-code-lines`` and ``deck-cap`` in ``tests/tro_accurate.test``: two codes at one condition give decks that differ only in the code's own lines, and the cap line follows the divisor alone. The track bench will use the same writer (calibration work).
+     - built for the deck writer and the path depth; the calibration and the track bench are not built (``nonaring:study:calibration``)
    * - DR-17
      - The lock's span row read ``length.span``, so a separate span bench would leave the row without a figure, and with the track runs CI would reach 54 to 65 minutes on two cores.
      - high
@@ -151,8 +151,8 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
      - high
      - The calibrated code must hold δ, the stated sum of the residual errors. The path table's header carries checksums of its inputs, CI fails on a change, and a re-simulated point must agree within 0.02 %.
-     - Tests of the path table's header check with one changed input (path-table work), and the calibration document's statement of δ (calibration work).
-     - not built yet (``nonaring:study:calibration``)
+     - ``tests/path_table.test`` (a changed path source, a hand-edited checksum, missing and extra inputs, a point 0.0201 % above and below the table, missing or garbled tables, and a row whose f_path is taken from its period rather than from the rounded f_path) and ``make path-table`` in every CI run, which checks the committed ``bench/path/table.csv`` against its inputs and runs tt, 1.20 V, 27 C again (Nonaring critical-path replica, section 4); the calibration document's statement of δ (calibration work).
+     - table part built; δ is not stated, because the calibration is not built (``nonaring:study:calibration``)
    * - DR-19
      - Twice the model error is 0.54 %, but neighbouring codes lie 0.7 to 5 % apart, so the candidate window usually holds one code and can come up empty.
      - medium

@@ -19,7 +19,7 @@ proc case {name} {
 }
 
 proc setup_values {name} {
-    return [fpath::measures [case $name] [fpath::setup_names]]
+    return [spice::measures [case $name] [fpath::setup_names]]
 }
 
 proc reference {} {
@@ -185,12 +185,25 @@ test path-unsettled "a chain output not at its level before the second edge is a
 } -result {path run: out_launched is 6.123400e-01 V, not high; the chain did not settle or has the wrong sense}
 
 test path-log-error "an ngspice error line voids the run, a failed measure does not" -body {
-    list [fpath::log_errors [case ngspice_timestep]] [fpath::log_errors [case path_failed_measure]]
+    list [spice::log_errors [case ngspice_timestep]] [spice::log_errors [case path_failed_measure]]
 } -result {{{doAnalyses: TRAN:  Timestep too small; time = 2.8e-08, timestep = 2.5e-24: trouble with node "vground#branch"}} {}}
+
+test log-singular-recovered "a singular matrix solved by gmin stepping stands" -body {
+    spice::log_errors [case ngspice_singular_recovered]
+} -result {}
+
+test log-singular "a singular matrix without a completed stepping is an error" -body {
+    spice::log_errors [case ngspice_singular]
+} -result {{Warning: singular matrix:  check node n.xcapture.xp0.nsg13_lv_pmos#NOI}}
+
+test log-singular-later "a singular matrix after a completed stepping is an error" -body {
+    set text "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node n5"
+    spice::log_errors $text
+} -result {{Warning: singular matrix:  check node n5}}
 
 test path-duplicate "a measure printed twice is an error" -body {
     set text "[case path_rise_slower]\ntcq_rise = 2.000000e-10\n"
-    failure {fpath::measures $text {tcq_rise}}
+    failure {spice::measures $text {tcq_rise}}
 } -result {measure tcq_rise printed twice by ngspice: 'tcq_rise = 2.000000e-10'}
 
 # ------------------------------------------------------------------------------
@@ -227,9 +240,9 @@ test deck-chain "the path deck holds every gate with its load and tied inputs" -
 
 test deck-models "models come from the kit unless signoff gives a header" -body {
     set settings [dict create process ss vdd 1.08 temp 125 header ""]
-    set own [fpath::model_lines $settings]
+    set own [spice::model_lines $settings]
     dict set settings header [file join $root tests cases path setup_reference.txt]
-    set given [fpath::model_lines $settings]
+    set given [spice::model_lines $settings]
     list [string match {.lib */ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss} [lindex $own 0]] \
         [lrange $own 1 end] [string match {.include "*/setup_reference.txt"} [lindex $given 0]] [llength $given]
 } -result {1 {{.temp 125} {.param vdd=1.08}} 1 1}
@@ -270,14 +283,8 @@ test settings-missing-supply "a missing supply is an error" -body {
     }
 } -result {vdd must be a number, not '' (SIGNOFF_VDD or -vdd)}
 
-test settings-all-header "the corner sweep refuses a one-corner header" -body {
-    with_environment {SIGNOFF_HEADER build/signoff/tro/run/header.spice} {
-        failure {fpath::settings {-all}}
-    }
-} -result {-all runs every corner with its own model lines, so it takes no SIGNOFF_HEADER or -header}
-
 test figures-garbled "a condition's output line that is not a number is an error" -body {
-    failure {fpath::figures "f_path_mhz      = 163.37\nperiod_ps       = 6121.0x1\n"}
+    failure {spice::figures "f_path_mhz      = 163.37\nperiod_ps       = 6121.0x1\n"}
 } -result {cannot parse figure line 'period_ps       = 6121.0x1'}
 
 cleanupTests

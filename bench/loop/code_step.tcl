@@ -103,7 +103,7 @@ proc code_step::run {name text} {
     variable root
     set dir [file join $root build code_step $name]
     file mkdir $dir
-    ::fpath::spiceinit $dir
+    ::spice::spiceinit $dir
     set channel [open [file join $dir deck.sp] w]
     puts -nonewline $channel $text
     close $channel

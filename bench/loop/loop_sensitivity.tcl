@@ -107,7 +107,7 @@ proc loop_s::deck {variant corner vdd length code period} {
         [sensitivity::banner [run_name $variant $corner $vdd $length $code].spice \
              "Schematic loop for the supply sensitivity, generated"] \
         "" \
-        ".lib [fpath::kit_path libs.tech ngspice models cornerMOSlv.lib] [dict get $setup model]"]
+        ".lib [spice::kit_path libs.tech ngspice models cornerMOSlv.lib] [dict get $setup model]"]
     foreach cell {tristate_inverter delay_cell decode_inverter decode_nand delay_pair startup_nand} {
         lappend lines ".include [file join $root netlist $cell.spice]"
     }
@@ -166,7 +166,7 @@ proc loop_s::result {path} {
     if {[regexp -line {^\s*meas\s+tran\s+(\S+)\s.*failed!\s*$} $text - name]} {
         error "loop_s: $path: measure $name failed; the loop may not oscillate or the run may stop too soon"
     }
-    set errors [fpath::log_errors $text]
+    set errors [spice::log_errors $text]
     if {[llength $errors]} {
         error "loop_s: $path: ngspice reports '[lindex $errors 0]'"
     }
@@ -185,7 +185,7 @@ proc loop_s::write_run {variant corner vdd length code} {
     set name [run_name $variant $corner $vdd $length $code]
     set dir [file join $folder $variant $name]
     file mkdir $dir
-    fpath::spiceinit $dir
+    spice::spiceinit $dir
     set channel [open [file join $dir deck.spice] w]
     puts -nonewline $channel [deck $variant $corner $vdd $length $code \
                                   [period_ns $variant $corner $vdd $length $code]]

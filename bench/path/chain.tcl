@@ -2,7 +2,7 @@
 # chain.tcl  Critical-path replica chain description
 # ------------------------------------------------------------------------------
 namespace eval chain {
-    variable depth 50
+    variable depth 138
 
     # Gates repeat in this order from the launching flip-flop. Sense is that of
     # the path input to the output with the side inputs tied as listed.

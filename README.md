@@ -24,7 +24,7 @@ The cells signed off so far are listed below. Each carries a substrate tap under
 
 NMOS and PMOS gates are separate poly, and every net that joins the two halves crosses a channel between them on Metal2 only. A block can therefore run the inner sides of a p+ and an n+ guard ring through that channel without cutting a gate or an output.
 
-The critical-path replica that the TRO is calibrated against is built from the kit's sg13g2_stdcell netlists in `bench/path/` and described in `doc/path.rst`. `tclsh bench/path/fpath.tcl -all` prints its maximum frequency at every corner and supply.
+The critical-path replica that the TRO is calibrated against is built from the kit's sg13g2_stdcell netlists in `bench/path/` and described in `doc/path.rst`. Its maximum frequency at every corner, supply and temperature of the specification is committed in `bench/path/table.csv`, written by `tclsh bench/path/table.tcl write`, and every absolute TRO frequency set against it comes from `bench/tro/frequency.tcl` at the accurate step.
 
 ## 2 Tools
 
@@ -37,6 +37,7 @@ The project needs the tools below, all of which come with the chip machine. None
 | KLayout | the kit's DRC deck, run by `signoff` |
 | KLayout's Python module, in the interpreter that `PYTHON_EXE` names | the guard-ring check, `checks/guard_ring.py` |
 | ngspice 45 | benches, run by `signoff` with one thread |
+| OpenSTA (`sta`) | the static-timing comparison of the critical path, `bench/path/sta.tcl` |
 | IHP SG13G2 PDK under `PDK_ROOT` | Magic technology, models and rule decks |
 | `signoff` | the sign-off command installed on the machine |
 | Tcl 8.6 with tcltest, GNU make | tests and build |
@@ -52,7 +53,7 @@ Two commands do all the set-up on a fresh machine.
 | `make` | builds every layout from source into `build/`, runs the guard-ring check and runs `signoff run signoff/tro.toml` |
 | `make test` | runs the project's own tests and ends with `N passed, N failed` |
 
-`make build`, `make check`, `make signoff` and `make clean` run the parts alone. `make check` runs `checks/guard_ring.py` on every built cell that carries guard rings and fails if any gate lies outside a closed, contacted ring of its type. CI runs `.ci/run`, which checks the tools, runs the tests, builds, runs `make check`, signs off and prints `signoff/pending`.
+`make build`, `make check`, `make signoff`, `make path` and `make clean` run the parts alone. `make check` runs `checks/guard_ring.py` on every built cell that carries guard rings and fails if any gate lies outside a closed, contacted ring of its type. `make path` checks the committed path table against the checksums of its inputs, runs one of its points again (about three minutes of one core), and checks the path depth against the committed TRO figures, which must come from the netlist that `signoff` extracts. CI runs `.ci/run`, which checks the tools, runs the tests, builds, runs `make check`, signs off with the path table's check beside it, checks the path depth and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -65,7 +66,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `lib/nonaring/` | generator package (`package require nonaring`) and `rules.tcl` |
 | `layout/` | Magic Tcl scripts that draw the cells |
 | `netlist/` | schematic netlists; `decoders.tcl` writes the two decoder netlists from the generators' gate plans |
-| `bench/` | ngspice benches; `bench/path/` for the critical path, `bench/loop/` and `bench/sensitivity/` for studies |
+| `bench/` | ngspice benches; `bench/path/` for the critical path and its table, `bench/tro/` for TRO frequencies at the accurate step, `bench/loop/` and `bench/sensitivity/` for studies |
 | `checks/` | the guard-ring check, KLayout Python run on the GDS that Magic writes |
 | `signoff/` | sign-off configuration, locked limits, pending list, and `tro_rc.toml` for the wire-resistance study (not run in CI) |
 | `tests/` | test runner and tests, `cases/`, `fixtures/`, `faults/` |
