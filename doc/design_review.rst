@@ -152,7 +152,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - The calibrated code must hold δ, the stated sum of the residual errors. The path table's header carries checksums of its inputs, CI fails on a change, and a re-simulated point must agree within 0.02 %.
      - ``tests/path_table.test`` (a changed path source, a hand-edited checksum, missing and extra inputs, a point 0.0201 % above and below the table, missing or garbled tables, and a row whose f_path is taken from its period rather than from the rounded f_path) and ``make path-table`` in every CI run, which checks the committed ``bench/path/table.csv`` against its inputs and runs tt, 1.20 V, 27 C again (Nonaring critical-path replica, section 4); the calibration document's statement of δ (calibration work).
-     - table part built; δ is not stated, because the calibration is not built (``nonaring:study:calibration``)
+     - table part built: ``make path-table`` passes in the CI run at commit bf8174a (section 4), the point run again agreeing to +0.0000 %; δ is not stated, because the calibration is not built (``nonaring:study:calibration``)
    * - DR-19
      - Twice the model error is 0.54 %, but neighbouring codes lie 0.7 to 5 % apart, so the candidate window usually holds one code and can come up empty.
      - medium
@@ -289,6 +289,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 2
      - 2171 s (36.2 minutes)
      - 343 tests (the cost script's tests added) and the same set as at 59b0cd5 (drc 83 s, spec 1626 s, faults 483 s); the rc study ran on four of the other cores
+     - SIGNOFF OPEN
+   * - ``.ci/run`` at commit bf8174a
+     - 2
+     - 2048 s (34.1 minutes)
+     - 446 tests (path, table, depth, accurate-step and OpenSTA tests added), the same signoff set as at e26238d (drc 16 s, spec 1616 s, faults 390 s), ``make path-table`` beside signoff (15 checksums match, tt, 1.20 V, 27 C run again at 71.5442 MHz against 71.5442 MHz) and ``make path-depth`` (both rules hold at every corner); nothing else ran on the machine
      - SIGNOFF OPEN
 
 Every open item of these runs stands in ``signoff/pending``.
