@@ -189,7 +189,7 @@ Every corner is slowest at 1.08 V and -40 C, and fastest at 1.32 V and -40 C: at
 4.1 Header
 ----------
 
-The header names the command that wrote the table and the depth, and carries the SHA-256 of every input that sets the figures, listed below. Kit files are named by their path under ``$PDK_ROOT/ihp-sg13g2``.
+The header names the command that wrote the table and the depth, and carries the SHA-256 of every input that sets the figures, listed below. Kit files are named by their path under ``$PDK_ROOT/ihp-sg13g2``. The checksums are taken with coreutils' ``sha256sum`` through ``bench/digest.tcl``, which the TRO sweep's cache keys and ``depth.tcl``'s netlist check share, and which ``tests/digest.test`` holds to the FIPS 180-2 digest of "abc".
 
 .. list-table::
    :header-rows: 1

@@ -105,7 +105,7 @@ test read-good {comment lines are read for the checksum and supplies keyed as in
 
 test netlist-same {figures of the netlist given pass} -body {
     set netlist [file join $::cases stub_netlist.spice]
-    failure {depth::check_netlist [table::file_sum $netlist] $netlist}
+    failure {depth::check_netlist [digest::file $netlist] $netlist}
 } -result {no error}
 
 test netlist-other {figures of another netlist fail} -body {

@@ -80,7 +80,7 @@ proc depth::check_netlist {sum netlist} {
     if {![file isfile $netlist]} {
         error "extracted TRO netlist not found: $netlist (run signoff first)"
     }
-    if {[table::file_sum $netlist] ne $sum} {
+    if {[digest::file $netlist] ne $sum} {
         error "TRO figures were run on another netlist than $netlist; run the sweep again"
     }
 }

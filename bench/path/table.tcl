@@ -9,7 +9,7 @@
 # checksum of every input that sets the figures; check fails when one of
 # them changed, and runs the path again at one point.
 
-foreach part {fpath.tcl ../options.tcl} {
+foreach part {fpath.tcl ../options.tcl ../digest.tcl} {
     source [file join [file dirname [file normalize [info script]]] $part]
 }
 
@@ -33,18 +33,6 @@ namespace eval table {
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-proc table::sha256 {text} {
-    package require sha256
-    return [sha2::sha256 -hex $text]
-}
-
-proc table::file_sum {path} {
-    if {![file isfile $path]} {
-        error "input file not found: $path"
-    }
-    return [lindex [exec sha256sum $path] 0]
-}
-
 # Depth and gate list as one text
 proc table::chain_text {depth} {
     set gates [lmap gate [fpath::chain_gates $depth] {lindex $gate 0}]
@@ -76,13 +64,13 @@ proc table::inputs {depth} {
     set sums {}
     foreach path $files {
         set name kit/[string range [file normalize $path] [string length [file normalize $kit]]+1 end]
-        lappend sums $name [file_sum $path]
+        lappend sums $name [digest::file $path]
     }
     foreach source $sources {
-        lappend sums $source [file_sum [file join $root $source]]
+        lappend sums $source [digest::file [file join $root $source]]
     }
-    lappend sums chain [sha256 [chain_text $depth]]
-    lappend sums ngspice [sha256 [ngspice_version]]
+    lappend sums chain [digest::text [chain_text $depth]]
+    lappend sums ngspice [digest::text [ngspice_version]]
     return $sums
 }
 

@@ -12,12 +12,14 @@
 # wall_s column is each run's wall time, which is its core time when no more
 # runs than cores run at once.
 
-source [file join [file dirname [file normalize [info script]]] frequency.tcl]
+foreach part {frequency.tcl ../digest.tcl} {
+    source [file join [file dirname [file normalize [info script]]] $part]
+}
 
 namespace eval sweep {
     variable supplies  {1.08 1.14 1.20 1.26 1.32}
     variable temps     {-40 27 125}
-    variable processes {tt ss ff sf fs}
+    variable processes $::trofreq::processes
     variable netlist_sums [dict create]
     variable columns {process vdd_v temp_c length sensitivity f_tro_mhz period_ns
                       probe_period_ns cap_ps retries simulated_ns wall_s cached}
@@ -60,11 +62,6 @@ proc sweep::runs {options} {
     return $runs
 }
 
-proc sweep::digest {text} {
-    package require sha256
-    return [sha2::sha256 -hex $text]
-}
-
 proc sweep::read_file {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -77,9 +74,9 @@ proc sweep::key {settings} {
     variable netlist_sums
     set netlist [dict get $settings netlist]
     if {![dict exists $netlist_sums $netlist]} {
-        dict set netlist_sums $netlist [lindex [exec sha256sum $netlist] 0]
+        dict set netlist_sums $netlist [digest::file $netlist]
     }
-    return [digest "[trofreq::deck $settings]\n[dict get $netlist_sums $netlist]"]
+    return [digest::text "[trofreq::deck $settings]\n[dict get $netlist_sums $netlist]"]
 }
 
 # Cached figures of a run, or an empty dict
