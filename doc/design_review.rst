@@ -295,6 +295,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 2048 s (34.1 minutes)
      - 446 tests (path, table, depth, accurate-step and OpenSTA tests added), the same signoff set as at e26238d (drc 16 s, spec 1616 s, faults 390 s), ``make path-table`` beside signoff (15 checksums match, tt, 1.20 V, 27 C run again at 71.5442 MHz against 71.5442 MHz) and ``make path-depth`` (both rules hold at every corner); nothing else ran on the machine
      - SIGNOFF OPEN
+   * - ``.ci/run`` at commit fee94d5
+     - 2
+     - 1805 s (30.1 minutes)
+     - 450 tests (the checksum tests of ``bench/digest.tcl`` added) and the same set as at bf8174a (drc 14 s, spec 1375 s, faults 391 s); the path table's 15 checksums, now taken by ``sha256sum``, match the header written with Tcl's sha256 package, and tt, 1.20 V, 27 C runs again at 71.5442 MHz against 71.5442 MHz; nothing else ran on the machine
+     - SIGNOFF OPEN
 
 Every open item of these runs stands in ``signoff/pending``.
 

@@ -40,7 +40,7 @@ The project needs the tools below, all of which come with the chip machine. None
 | OpenSTA (`sta`) | the static-timing comparison of the critical path, `bench/path/sta.tcl` |
 | IHP SG13G2 PDK under `PDK_ROOT` | Magic technology, models and rule decks |
 | `signoff` | the sign-off command installed on the machine |
-| Tcl 8.6 with tcltest, GNU make | tests and build |
+| Tcl 8.6 with tcltest, GNU make, coreutils (`sha256sum`) | tests and build; the path table's and the TRO sweep's checksums |
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
 
