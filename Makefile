@@ -17,7 +17,7 @@ GDS      := build/gds/tristate_inverter.gds build/gds/tristate_inverter_x2.gds \
             build/gds/output_buffer.gds build/gds/guarded_delay_cell.gds \
             build/gds/tristate_row.gds build/gds/tro.gds
 
-.PHONY: all build netlists check path path-table path-depth signoff test clean
+.PHONY: all build netlists check path path-table path-depth calibration-check signoff test clean
 
 # Cells that carry guard rings, held to checks/guard_ring.py
 RINGED   := guarded_delay_cell tristate_row tro
@@ -71,6 +71,11 @@ path-depth:
 	tclsh bench/path/depth.tcl
 
 path: path-table path-depth
+
+# The committed code table must come from the netlist that signoff extracts
+# and from the committed path table
+calibration-check:
+	tclsh calibration/calibrate.tcl check
 
 signoff: build
 	$(SIGNOFF)

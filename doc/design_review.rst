@@ -52,7 +52,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - track is a Tcl command bench keyed on ``SIGNOFF_CORNER`` that exits non-zero on any missing code, frequency or run.
      - Cases in ``tests/cases/`` for each failure and for margins in both orders.
-     - not built yet
+     - built: ``bench/tro/track.tcl`` in ``signoff/tro.toml``, with ``tests/track.test`` and its cases in ``tests/cases/track/`` (no code, unreadable, out-of-range and missing code tables, a header that sets the supply twice or not at all, a netlist that ngspice refuses, margins in both orders, a margin just below zero and a hand-computed margin; Nonaring TRO calibration, section 7)
    * - DR-7
      - The standby bench cannot show a loop that fails to start, and standby at the hot crossing would be held to a row specified at 27 C.
      - medium
@@ -83,7 +83,7 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - medium
      - The criterion is held at Length 4 and 7 on the loop, and the path depth keeps every corner's calibrated code at Length 4 or above.
      - ``tclsh bench/loop/loop_sensitivity.tcl run`` and ``report`` (Nonaring sensitive delay cell study, section 12), and the calibration's report of Length and residual per corner.
-     - built in part: with the chosen 0.41 um input devices a code lies within 0.029 /V of the path at every corner at Length 4 and 7 (residual at most 0.70 %, at ss, Length 4; 0.022 /V and 0.53 % with 0.35 um); the path depth that keeps the calibrated code at Length 4 or above is set at 138 gates from the extracted TRO (Nonaring critical-path replica, section 3), and the calibration is not built yet (``nonaring:study:calibration``)
+     - built: with the chosen 0.41 um input devices a code lies within 0.029 /V of the path at every corner at Length 4 and 7 (residual at most 0.70 %, at ss, Length 4; 0.022 /V and 0.53 % with 0.35 um); the path depth of 138 gates (Nonaring critical-path replica, section 3) keeps every calibrated code at Length 5 to 7 (tt (6, 5), ss (6, 6), ff (7, 3), sf (5, 7), fs (6, 6); Nonaring TRO calibration, section 4)
    * - DR-9
      - With the long-channel cell the TRO benches were estimated at about 5,000 core-seconds, which with the path table and the cells does not fit 40 minutes on two cores.
      - high
@@ -128,37 +128,37 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - Absolute frequencies use one run capped at 1/200 of the Length 0 period or less, or the extrapolation from 1/25 and 1/50, shown at one point against 1/800.
      - ``bench/tro/frequency.tcl``, the one deck writer of every absolute TRO frequency, with ``tests/tro_accurate.test``, and its comparison at Length 7, Sensitivity 7, ss, 1.08 V, 125 C (Nonaring critical-path replica, section 7); the track bench's tests (calibration work).
-     - built for the path depth: the cap of 1/205 of the Length 0 period reads 34.7598 MHz against 34.7698 MHz at 1/800 (-0.029 %) in 84.7 s of core time, and the extrapolation from 1/25 and 1/50 reads +0.029 % in 87.3 s. The track bench is not built (``tro:spec:track_below``).
+     - built: the cap of 1/205 of the Length 0 period reads 34.7598 MHz against 34.7698 MHz at 1/800 (-0.029 %) in 84.7 s of core time, and the extrapolation from 1/25 and 1/50 reads +0.029 % in 87.3 s. The calibration's confirmations and the track bench run on this writer (Nonaring TRO calibration, sections 3 and 7).
    * - DR-15
      - A search over every code is 4,800 TRO runs, about 50 core-hours at the accurate step.
      - medium
      - A delay model P = a + b k + c s + e [Length = 7] per condition, fitted on four codes and checked on two more per corner, ranks the codes for simulation.
      - The model errors and the confirmation runs in the calibration document (calibration work).
-     - not built yet (``nonaring:study:calibration``)
+     - built: on the extracted TRO at the accurate step the check codes (5, 4) and (7, 7) lie within -0.114 to +0.505 % of the model at all 75 conditions, and the 90 confirmation runs within -0.117 to +0.648 % (-0.088 to +0.035 % with the correction); the calibration took 165 runs and 6.68 core-hours (Nonaring TRO calibration, sections 6 and 8). The short form ranked with errors of -2.82 to +1.38 % and missed the best code at fs (section 6.3).
    * - DR-16
      - A cap of 1/200 of a long code's own period is 2.6 to 3.5 times coarser per stage than at Length 0 and reads 0.3 to 0.6 % low.
      - high
      - Every cap is one absolute value per corner, supply and temperature, from the Length 0 period there, shared by every code. The short form already shares T0 / 25 across codes (``bench/span.spice``, ``bench/length.spice``, ``bench/sensitivity.spice``).
      - The 1/800 comparison above, and ``deck-code-lines`` and ``deck-cap`` in ``tests/tro_accurate.test``: two codes at one condition give decks that differ only in the code's own lines, and the cap line follows the divisor alone. The track bench will use the same writer (calibration work).
-     - built for the deck writer and the path depth; the calibration and the track bench are not built (``nonaring:study:calibration``)
+     - built: the deck writer, the path depth, the calibration's rank decks (the same probe and code lines, ``rank-deck-accurate`` in ``tests/calibration.test``) and confirmations, and the track bench
    * - DR-17
      - The lock's span row read ``length.span``, so a separate span bench would leave the row without a figure, and with the track runs CI would reach 54 to 65 minutes on two cores.
      - high
      - The lock names ``span.span`` (limit unchanged, min 2.0); the project's copy of the limits matches it. Cuts are made only by measured means that drop no code, corner or row, and an over-run is listed.
      - The lock check of ``signoff run`` (``signoff lock``), and the timed CI run on two cores with the extracted TRO (section 4); the 25 track runs are counted when the track bench exists.
-     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``, and the run took 2,195 s on two cores, within the 40 minute design budget; the track runs are not built yet, so their cost is not in it (``tro:spec:track_below``)
+     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs the CI runs at commits 76f9611, 924fbe1 and 12de3ad took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget; the over-run is listed (``nonaring:budget:ci_time``)
    * - DR-18
      - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
      - high
      - The calibrated code must hold δ, the stated sum of the residual errors. The path table's header carries checksums of its inputs, CI fails on a change, and a re-simulated point must agree within 0.02 %.
      - ``tests/path_table.test`` (a changed path source, a hand-edited checksum, missing and extra inputs, a point 0.0201 % above and below the table, missing or garbled tables, and a row whose f_path is taken from its period rather than from the rounded f_path) and ``make path-table`` in every CI run, which checks the committed ``bench/path/table.csv`` against its inputs and runs tt, 1.20 V, 27 C again (Nonaring critical-path replica, section 4); the calibration document's statement of δ (calibration work).
-     - table part built: ``make path-table`` passes in the CI run at commit bf8174a (section 4), the point run again agreeing to +0.0000 %; δ is not stated, because the calibration is not built (``nonaring:study:calibration``)
+     - built: ``make path-table`` passes in the CI run at commit bf8174a (section 4), the point run again agreeing to +0.0000 %; δ is 0.1878 % (0.1 % accurate step, 0.02 % path table, 0.0678 % setup bracket), and every calibrated code holds it at all 15 conditions of its corner (Nonaring TRO calibration, sections 1 and 4). The issue and the plan give the path table's part as 0.02 %; this finding's 0.2 % is not used.
    * - DR-19
      - Twice the model error is 0.54 %, but neighbouring codes lie 0.7 to 5 % apart, so the candidate window usually holds one code and can come up empty.
      - medium
      - Codes are simulated in order of predicted margin until a code that holds δ is bracketed by the next faster code that does not.
      - Tests of the search on a made-up frequency table where the model's first choice fails, and the bracketing runs in the calibration document (calibration work).
-     - not built yet (``nonaring:study:calibration``)
+     - built: the ``step-*`` tests in ``tests/calibration.test``, on made-up code verdicts rather than a frequency table (the first choice missing, the search moving to a slower code, bracketing, and failing when no code holds), and the bracketing runs of every corner (Nonaring TRO calibration, section 6.2); at tt the bracketing code (7, 3) stays 0.182 % below its path but misses δ
    * - DR-20
      - 200 periods at Length 4, Sensitivity 4 are about 2,500 core-seconds, past signoff's 30 minute run limit, and the short form's numerical error drifts by more than the 2 ps row.
      - medium
@@ -192,7 +192,7 @@ A second reading of the plan and the specification raised four cases, numbered h
      - high
      - One code per process corner must hold at -40, 27 and 125 C and at all five supplies. It is confirmed on the extracted netlist outside CI and never refitted for a crossing.
      - The calibration script and ``doc/crossings.rst``. At tt, 1.20 V the extracted delay-cell ring (``signoff sim signoff/tro.toml ring --corner tt --at temp=-40,27,125``) and the path (``tclsh bench/path/fpath.tcl -process tt -vdd 1.2 -temp T``) were run at -40, 27 and 125 C, with the stacked sensitive tri-state and the 59-gate path of that time. The path is 1.5 % faster at -40 C and 2.3 % slower at 125 C than at 27 C. The nominal ring follows it within 0.05 % at -40 C and falls 0.5 % further at 125 C, but the sensitive ring is 1.9 % faster at -40 C and gains 0.4 % on the path, which would leave a 0.5 % margin near 0.1 %.
-     - not built yet (``nonaring:case:calibration_temperature``)
+     - built for the calibration: each corner's code holds δ at -40, 27 and 125 C at all five supplies (``calibration/confirm.csv``; Nonaring TRO calibration, section 4). The least margin falls at -40 C at every corner, and the sensitive pairs' drift puts 8 to 15 % more margin at 125 C (section 5.1), which misses the track_close stretch row at ss, sf and fs (``nonaring:spec:track_close``). The crossings are not run (``nonaring:study:crossings``).
    * - C-3
      - Setup bisected for one data polarity can report f_path about 1 % high when the slower chain edge arrives with the other polarity, so track_below passes on a TRO that outruns its path. A lone sg13g2_dfrbp_1, bisected outside the project (110 ngspice runs, 10 % clock-to-Q push-out as the criterion), needed 118.0 ps for rising and 118.5 ps for falling data at tt, but 203.9 ps and 194.4 ps at ss, 1.08 V, 125 C, so the polarities differ where the margin is least.
      - medium
@@ -301,7 +301,23 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 450 tests (the checksum tests of ``bench/digest.tcl`` added) and the same set as at bf8174a (drc 14 s, spec 1375 s, faults 391 s); the path table's 15 checksums, now taken by ``sha256sum``, match the header written with Tcl's sha256 package, and tt, 1.20 V, 27 C runs again at 71.5442 MHz against 71.5442 MHz; nothing else ran on the machine
      - SIGNOFF OPEN
 
-Every open item of these runs stands in ``signoff/pending``.
+   * - ``.ci/run`` at commit 76f9611
+     - 2
+     - 2721 s (45.4 minutes)
+     - 517 tests (track and calibration tests added), the same signoff set as at fee94d5 with the track bench at five corners (drc 27 s, spec 2231 s, faults 446 s), ``make path-table`` and ``make path-depth`` as before, and ``make calibration-check`` (the code table matches the extracted TRO); nothing else ran on cores 0 and 1, and one test file ran on the other cores
+     - SIGNOFF PASS
+   * - ``.ci/run`` at commit 924fbe1
+     - 2
+     - 2802 s (46.7 minutes)
+     - 524 tests (the code table's check of the path table added) and the same set as at 76f9611 (drc 170 s, spec 2361 s, faults 392 s); the track figures equal those at 76f9611 to every printed digit, and ``make calibration-check`` passes with both checksums; nothing else ran on the machine
+     - SIGNOFF PASS
+   * - ``.ci/run`` at commit 12de3ad
+     - 2
+     - 2919 s (48.7 minutes)
+     - 529 tests (the cached runner's tests added) and the same set as at 924fbe1 after the review mend of the sweep and calibration runner (drc 31 s, spec 2443 s, faults 428 s); the track figures equal those at 76f9611, and ``make calibration-check`` passes; nothing else ran on cores 0 and 1
+     - SIGNOFF PASS
+
+Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS at commits 76f9611, 924fbe1 and 12de3ad means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings, the second release and the CI budget) remain open, so no release is cut.
 
 4.1 Cost of the TRO benches
 ---------------------------

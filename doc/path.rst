@@ -146,7 +146,7 @@ The depth was chosen from the three sweeps below, all at the committed netlist a
 
 The path at another depth was predicted for each condition from its 50-gate run. Each launch keeps its clock-to-Q and chain delay, adds the mean gate delay of gates 11 to 50 on that launch (eight whole repeats of the pattern) for every gate past 50, and takes the setup of the data edge that arrives at the new depth. By that prediction, the Length 3 rule holds from 119 gates (ff, +0.01 % at 1.08 V, -40 C) and the Length 7 rule up to 152 gates (ss, -1.25 % at 1.08 V, -40 C).
 
-Within that window, the depth was placed where tt would calibrate at Length 5 or 6. At 138 gates the prediction puts tt's Length 5 at Sensitivity 7 1.20 % above the path at 1.08 V, -40 C, and Length 6 at Sensitivity 7 6.55 % below it at every condition, while Length 6 at Sensitivity 0 runs 24.28 % above it at 1.32 V, 27 C. The fastest code that stays below the path at tt is therefore at Length 6, at a Sensitivity between 1 and 7; the calibration picks it. Every other corner then has its Length 7 rule 10.1 % or more clear and its Length 3 rule 15.5 % or more clear by the prediction. The prediction was a calculation on the 50-gate table that is not among the project's commands, and neither it nor the 50-gate table was kept. It gave 71.49 MHz at tt, 1.2 V, 27 C, against 71.54 MHz in the path table (0.08 % low); the other 74 conditions were not compared with it. The margins of section 3.1 come from the path table itself, not from the prediction.
+Within that window, the depth was placed where tt would calibrate at Length 5 or 6. At 138 gates the prediction puts tt's Length 5 at Sensitivity 7 1.20 % above the path at 1.08 V, -40 C, and Length 6 at Sensitivity 7 6.55 % below it at every condition, while Length 6 at Sensitivity 0 runs 24.28 % above it at 1.32 V, 27 C. The fastest code that stays below the path at tt is therefore at Length 6, at a Sensitivity between 1 and 7; the calibration picks it. The calibration chose (6, 5) at tt, and Length 5 at Sensitivity 7 ran 1.137 % above the path at 1.08 V, -40 C (Nonaring TRO calibration, sections 4 and 6.3). Every other corner then has its Length 7 rule 10.1 % or more clear and its Length 3 rule 15.5 % or more clear by the prediction. The prediction was a calculation on the 50-gate table that is not among the project's commands, and neither it nor the 50-gate table was kept. It gave 71.49 MHz at tt, 1.2 V, 27 C, against 71.54 MHz in the path table (0.08 % low); the other 74 conditions were not compared with it. The margins of section 3.1 come from the path table itself, not from the prediction.
 
 3.3 Earlier depths
 ------------------
@@ -372,7 +372,7 @@ KLU reports a singular matrix at the PSP noise node of a flip-flop device (``#NO
 7 TRO frequency at the accurate step
 ====================================
 
-Every absolute TRO frequency that is set against the path is taken by ``bench/tro/frequency.tcl``: the depth of section 3 here, and the calibration, the track bench and the datasheet when they are built. It runs one code of the extracted TRO that ``signoff`` writes (``build/signoff/tro/netlists/tro.spice``, capacitance only) at one corner, supply and temperature, with CLK loaded by 30 fF.
+Every absolute TRO frequency that is set against the path is taken by ``bench/tro/frequency.tcl``: the depth of section 3 here, the calibration and the track bench (Nonaring TRO calibration), and the datasheet when it is built. It runs one code of the extracted TRO that ``signoff`` writes (``build/signoff/tro/netlists/tro.spice``, capacitance only) at one corner, supply and temperature, with CLK loaded by 30 fF.
 
 Each deck first probes code (0, 0), once at a 200 ps cap over 30 ns and again at 1/50 of the period that the first run gives. The step cap of the code's own run is the second probe's Length 0 period divided by 205. The probe does not depend on the code, so every code at one condition runs at the same absolute cap, which never follows the code's own period (design review finding DR-16). The probe at 1/50 reads the Length 0 period up to 1.2 % long (4.71915 ns against 4.66494 ns for code (0, 0) at the cap it sets, tt, 1.2 V, 27 C, in the solver run of section 6), so the divisor of 205 keeps the cap at 1/200 of the converged period or below.
 
@@ -512,4 +512,4 @@ For one condition, ``fpath.tcl`` prints the figures below as ``name = value``, a
 
 The commands exit non-zero, with a message naming the cause, when the standard-cell or TRO netlist or a cell in it is missing, ngspice exits with an error or prints one, a measure fails or is missing, a line cannot be parsed, a level check fails, the supply in a run differs from the one asked for, CLK does not cross its levels in the window after the retry, the cap is not the probe period over its divisor, or a setup bisection does not converge.
 
-``tests/path.test`` covers the path's parsing, pass criterion, bisection and arithmetic on the ngspice excerpts in ``tests/cases/path/``, without running ngspice, and ``tests/path_depth.test`` the depth margins (a code just at, just above and just past each rule, the greatest found whether it comes first or last, a missing code or condition, and garbled, short, duplicated and missing TRO figures and netlist checksums). ``tests/tro_accurate.test`` covers the TRO deck and figures: two codes at one condition differ only in the code's own lines, the cap line follows the divisor only, a log's figures against a hand calculation (85.384 MHz from crossings 11.7118 ns apart), a wrong supply, no crossing, a cap that is not the probe over 205, a missing and a garbled line, a zero period, bad settings, and the sweep's options, order, key and cache.
+``tests/path.test`` covers the path's parsing, pass criterion, bisection and arithmetic on the ngspice excerpts in ``tests/cases/path/``, without running ngspice, and ``tests/path_depth.test`` the depth margins (a code just at, just above and just past each rule, the greatest found whether it comes first or last, a missing code or condition, and garbled, short, duplicated and missing TRO figures and netlist checksums). ``tests/tro_accurate.test`` covers the TRO deck and figures: two codes at one condition differ only in the code's own lines, the cap line follows the divisor only, a log's figures against a hand calculation (85.384 MHz from crossings 11.7118 ns apart), a wrong supply, no crossing, a cap that is not the probe over 205, a missing and a garbled line, a zero period, bad settings, and the sweep's options, order, key and cache, and its cached runner (a run kept and read back, a failed run, a missing figure).

@@ -160,4 +160,46 @@ test sweep-cache {a stored result is read back only under its own key} -body {
     set found
 } -result {{f_tro_mhz 34.7597 wall_s 60.5} {}}
 
+# Runs of run_cached are plain shell commands here, so no ngspice is needed.
+# The calls run in a tclsh of their own, because the job runner times its
+# runs with clock, which batch Magic does not give the tests.
+proc run_cached {folder commands required jobs} {
+    set base [file join [tcltest::temporaryDirectory] tro_accurate_runs $folder]
+    set script [list source [file join $::root bench tro sweep.tcl]]
+    append script \n [list set base $base] \n [list set commands $commands] \n {
+        set runs {}
+        set index 0
+        foreach command $commands {
+            set dir [file join $base $index]
+            file mkdir $dir
+            lappend runs [list $dir key$index [list sh -c $command] run$index]
+            incr index
+        }
+    }
+    append script \n [list set required $required] \n [list set jobs $jobs] \n {
+        if {[catch {sweep::run_cached $runs $required $jobs} found]} {
+            puts "error: $found"
+        } else {
+            puts [lmap figures $found {list [dict get $figures f] [dict get $figures cached]}]
+        }
+    }
+    return [exec tclsh << $script]
+}
+
+test sweep-run-cached {a run's figures are kept and read back from the cache} -body {
+    file delete -force [file join [tcltest::temporaryDirectory] tro_accurate_runs kept]
+    list [run_cached kept {{echo "f = 2.5"} {echo "f = 3.5"}} f 2] \
+        [run_cached kept {{echo "f = 2.5"} {echo "f = 3.5"}} f 2]
+} -result {{{2.5 0} {3.5 0}} {{2.5 1} {3.5 1}}}
+
+test sweep-run-failed {a failed run fails the call with its name and output} -body {
+    file delete -force [file join [tcltest::temporaryDirectory] tro_accurate_runs failed]
+    run_cached failed {{echo broken; exit 1}} f 1
+} -result {error: run0: broken}
+
+test sweep-run-missing-figure {a run that does not print a required figure fails} -body {
+    file delete -force [file join [tcltest::temporaryDirectory] tro_accurate_runs missing]
+    run_cached missing {{echo "g = 1"}} f 1
+} -match glob -result {error: run0: g = 1*figure f missing from the output}
+
 cleanupTests

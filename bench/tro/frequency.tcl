@@ -156,24 +156,12 @@ proc trofreq::indent {lines} {
     return [lmap line $lines {string cat "  " $line}]
 }
 
-proc trofreq::deck {settings} {
-    variable probe_cap
-    variable probe_window
-    variable probe_div
-    variable settle
-    variable measured
+# Netlist, sources and load of a TRO deck, up to the control block
+proc trofreq::circuit_lines {settings} {
     variable load
-    variable window_spare
     variable start
 
-    set length [dict get $settings length]
-    set sensitivity [dict get $settings sensitivity]
-    set cap_div [dict get $settings div]
-    set first [expr {$settle + 1}]
-    set last [expr {$settle + $measured + 1}]
-
-    set lines [list "TRO at Length $length, Sensitivity $sensitivity, accurate step"]
-    lappend lines {*}[spice::model_lines $settings]
+    set lines [spice::model_lines $settings]
     lappend lines {*}[spice::solver_lines]
     lappend lines ".include \"[file normalize [dict get $settings netlist]]\"" ""
     lappend lines "vsupply vdd  0 {vdd}" "vground vss  0 0"
@@ -183,18 +171,26 @@ proc trofreq::deck {settings} {
     }
     lappend lines "xtro    en len0 len1 len2 sen0 sen1 sen2 clk vdd vss tro"
     lappend lines "cload   clk vss $load" ""
+    return $lines
+}
 
-    # Values that outlive a plot are kept in string variables
-    lappend lines ".control" "op"
+# Control lines from the operating point to the probe of code (0, 0): a
+# coarse try, once more at three times its window if it holds too few
+# crossings, then one at 1/probe_div of the coarse period. Values that
+# outlive a plot are kept in string variables; the probe's period is $probe.
+proc trofreq::probe_lines {} {
+    variable probe_cap
+    variable probe_window
+    variable probe_div
+    variable start
+
+    set lines [list ".control" "op"]
     lappend lines "let x = v(vdd)" "set supply = \"\$&x\""
     foreach level {10 50 90} {
         lappend lines "let x = 0.$level * v(vdd)" "set v$level = \"\$&x\""
     }
     lappend lines "set simulated = 0" ""
 
-    # Probe of code (0, 0): a coarse try, once more at three times its
-    # window if it holds too few crossings, then one at 1/probe_div of the
-    # coarse period
     set window [expr {3 * $probe_window}]
     lappend lines "* Probe of code (0, 0)"
     lappend lines {*}[try_lines ${probe_cap}e-9 ${probe_window}e-9 c 2 3]
@@ -207,9 +203,21 @@ proc trofreq::deck {settings} {
     lappend lines {*}[try_lines {$pcap} {$pwin} p 2 3]
     lappend lines "let x = plast - pfirst" "set probe = \"\$&x\""
     lappend lines "destroy all" ""
+    return $lines
+}
 
-    # The code's run at the one cap of this condition
-    lappend lines "* Code ($length, $sensitivity)"
+# Control lines of one code's run from rest at the cap $probe / CAP_DIV,
+# retried once at three times its window; the crossings are tfirst, tlast,
+# thigh and tlow, and $retries is 1 when the retry ran
+proc trofreq::code_lines {length sensitivity cap_div} {
+    variable settle
+    variable measured
+    variable window_spare
+    variable start
+
+    set first [expr {$settle + 1}]
+    set last [expr {$settle + $measured + 1}]
+    set lines [list "* Code ($length, $sensitivity)"]
     foreach name {len0 len1 len2 sen0 sen1 sen2} bit [code_bits $length $sensitivity] {
         lappend lines "alter v$name dc = [expr {$bit ? {$supply} : 0}]"
     }
@@ -223,6 +231,19 @@ proc trofreq::deck {settings} {
     lappend lines {*}[indent [try_lines {$cap} {$window} t $first $last]]
     lappend lines "  set retries = 1"
     lappend lines "end"
+    return $lines
+}
+
+proc trofreq::deck {settings} {
+    set length [dict get $settings length]
+    set sensitivity [dict get $settings sensitivity]
+
+    set lines [list "TRO at Length $length, Sensitivity $sensitivity, accurate step"]
+    lappend lines {*}[circuit_lines $settings]
+    lappend lines {*}[probe_lines]
+
+    # The code's run at the one cap of this condition
+    lappend lines {*}[code_lines $length $sensitivity [dict get $settings div]]
     foreach {name value} {
         supply        $supply
         coarse_period $coarse

@@ -1,0 +1,10 @@
+# Test code table with a path-table checksum one digit off
+# sha256 1d52cdaf42bbca9c7b7255afda2624e30a8223b0275f29d48e17744e47eed2b0 netlist
+# sha256 336d5e4bedeb2c9c2fc4ae7f9af91d63bed750e30ccf504f53fda491c4920010 path table
+set codes {
+    tt {6 5}
+    ss {6 6}
+    ff {7 3}
+    sf {5 7}
+    fs {6 6}
+}

@@ -1,0 +1,2 @@
+# Test code table that sets another variable
+set code {tt {5 3}}

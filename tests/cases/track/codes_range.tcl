@@ -1,0 +1,4 @@
+# Test code table with a Length past 7
+set codes {
+    tt {8 3}
+}
