@@ -28,6 +28,8 @@ The critical-path replica that the TRO is calibrated against is built from the k
 
 Each process corner runs the TRO at one calibrated code, committed in `calibration/codes.tcl` and written by `tclsh calibration/calibrate.tcl` from the extracted TRO that `signoff` writes (several core-hours, outside CI). The track bench, `bench/tro/track.tcl`, runs that code at the five supplies of its corner in `signoff run` and prints the least and greatest margin below the path. `doc/calibration.rst` gives the codes, margins and guardband.
 
+The period jitter of the extracted TRO at Length 4, Sensitivity 4 is measured at tt by `bench/jitter/jitter.tcl`, which puts a Gaussian current source on every loop net. The sources are sized against `.noise` by `tclsh bench/jitter/sizing.tcl` (committed in `bench/jitter/sources.tcl`), and `doc/cells.rst` (section 7.6) gives the sizing, the numerical floor and the figures.
+
 ## 2 Tools
 
 The project needs the tools below, all of which come with the chip machine. None is installed by the project, and none of their files is copied into it.
@@ -68,7 +70,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `lib/nonaring/` | generator package (`package require nonaring`) and `rules.tcl` |
 | `layout/` | Magic Tcl scripts that draw the cells |
 | `netlist/` | schematic netlists; `decoders.tcl` writes the two decoder netlists from the generators' gate plans |
-| `bench/` | ngspice benches; `bench/path/` for the critical path and its table, `bench/tro/` for TRO frequencies at the accurate step and the track bench, `bench/loop/` and `bench/sensitivity/` for studies |
+| `bench/` | ngspice benches; `bench/path/` for the critical path and its table, `bench/tro/` for TRO frequencies at the accurate step and the track bench, `bench/jitter/` for the jitter bench and its noise sources, `bench/loop/` and `bench/sensitivity/` for studies |
 | `calibration/` | the calibration script, its delay model and the committed code table with its run figures |
 | `checks/` | the guard-ring check, KLayout Python run on the GDS that Magic writes |
 | `signoff/` | sign-off configuration, locked limits, pending list, and `tro_rc.toml` for the wire-resistance study (not run in CI) |
