@@ -23,13 +23,13 @@ namespace eval jitter {
     # sets the window, the seed and the step cap. signoff's header sets seed
     # 1 and the first seed card of a deck wins, so a run by hand uses it too.
     # At a 20 ps cap the periods lost most of the noise (0.29 ps RMS against
-    # 2.38 ps at 5 ps, eight periods, same seed), so the cap is set by the
-    # noisy figure as well as by the floor.
+    # 2.33 ps at 10 ps and 2.38 ps at 5 ps, eight periods, one seed), so the
+    # cap is set by the noisy figure as well as by the floor.
     variable periods   40
     variable settle    2
     variable period_ns 13.0
     variable seed      1
-    variable cap       5e-12
+    variable cap       10e-12
 }
 
 # ------------------------------------------------------------------------------
