@@ -76,7 +76,7 @@ proc estimate::main {arguments} {
             lappend names slope_${net}_$way
         }
     }
-    set dir [dict get $settings dir]
+    set dir [file normalize [dict get $settings dir]]
     file mkdir $dir
     set body [file join $dir body.spice]
     loop::write_body [loop::body [dict get $settings netlist]] $body

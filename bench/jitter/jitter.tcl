@@ -190,7 +190,7 @@ proc jitter::main {arguments} {
     variable sensitivity
     set settings [settings $arguments]
     set table [sizing::read_table [dict get $settings table]]
-    set dir [dict get $settings dir]
+    set dir [file normalize [dict get $settings dir]]
     file mkdir $dir
     set body [file join $dir body.spice]
     loop::write_body [loop::body [dict get $settings netlist]] $body

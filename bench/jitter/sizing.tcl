@@ -397,6 +397,7 @@ proc sizing::read_table {path} {
 
 proc sizing::main {arguments} {
     set settings [settings $arguments]
+    dict set settings dir [file normalize [dict get $settings dir]]
     file mkdir [dict get $settings dir]
     set body [file join [dict get $settings dir] body.spice]
     loop::write_body [loop::body [dict get $settings netlist]] $body
