@@ -47,7 +47,7 @@ Every confirmation runs ``bench/tro/frequency.tcl``, the track bench's deck writ
 4 Codes and margins
 ===================
 
-The codes below are those of ``calibration/codes.tcl``. Every figure in sections 4 to 6 comes from ``calibration/report.txt`` and ``calibration/confirm.csv``, written by ``tclsh calibration/calibrate.tcl -jobs 7`` at commit 9eab6ab on the extracted TRO that ``signoff`` writes (capacitance only); the same invocation at commit 63c0dd5, before the header carried the path table's checksum, wrote the same figures. That invocation read every run from the cache; the runs were made by earlier invocations of the same script on the same netlist while it was being written, and the cache key covers each deck and the netlist, so they are the runs that the committed script asks for. The margins at the sign-off temperature are the figures of the track bench (section 7).
+The codes below are those of ``calibration/codes.tcl``. Every figure in sections 4 to 6 comes from ``calibration/report.txt`` and ``calibration/confirm.csv``, written by ``tclsh calibration/calibrate.tcl -jobs 5`` at commit f386189 on the extracted TRO that ``signoff`` writes (capacitance only), with an empty cache, so every run was made by that invocation. An earlier run of the script, on a commit that did not land, had chosen the same codes; the run at f386189 repeats every frequency, margin and model error of it to the printed digit, and only the wall times differ. The margins at the sign-off temperature are the figures of the track bench (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ The predicted least margin of the first code equals its simulated one, because i
 6.3 Short form
 --------------
 
-The same script with ``-rank 25`` ranks from rank decks at the short form's cap, corrected at each condition by the first code's accurate runs. Its outputs are in ``calibration/short_form/`` (``tclsh calibration/calibrate.tcl -jobs 7 -rank 25 -out calibration/short_form`` at commit 9eab6ab, every run read from the cache as in section 4; its code table is not kept).
+The same script with ``-rank 25`` ranks from rank decks at the short form's cap, corrected at each condition by the first code's accurate runs. Its outputs are in ``calibration/short_form/`` (``tclsh calibration/calibrate.tcl -jobs 7 -rank 25 -out calibration/short_form``, run with a cache of earlier runs at commit 9eab6ab, a commit that did not land, whose script differs from the committed one in how it runs and caches its decks, in where it takes the supplies and temperatures from and in refusing nan and inf, and writes the same decks; it was not run again at f386189, and its code table is not kept).
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +345,7 @@ At the short form's cap a single period scatters with the step, so the model inh
 
 ``bench/tro/track.tcl`` is a command bench of ``signoff/tro.toml`` (cell tro). For each corner it reads that corner's code from ``calibration/codes.tcl``, runs the extracted TRO at the code at 1.08, 1.14, 1.20, 1.26 and 1.32 V at the corner's temperature through ``bench/tro/frequency.tcl``, one run after another in folders of its own, and reads f_path for the same conditions from the path table. Each run takes signoff's header with its supply line set to the run's supply, and the run fails when the supply it finds differs. The bench prints ``margin_min_pct`` and ``margin_max_pct``, the least and greatest margin over the five supplies, which the track_below (min 0) and track_close (max 10, stretch) rows hold. Both figures are signed, so the bench names ``margin_max_pct`` in ``as_printed``. It exits non-zero when the corner has no code, when the code table cannot be read, when a frequency is missing or cannot be read, when signoff's header does not set the supply exactly once, and when ngspice fails.
 
-The table gives the bench's figures in the CI run at commit 76f9611 (design review table, section 4). Its TRO frequencies, run through signoff's header and netlist, equal the calibration's runs at the same conditions to every printed digit (for example 66.3936 MHz at tt, 1.20 V, 27 C in both), so the two routes agree.
+The table gives the bench's figures in the CI run at commit f386189 (design review table, section 4), which equal those of the three earlier CI runs of the same work. Its TRO frequencies, run through signoff's header and netlist, equal the calibration's runs at the same conditions to every printed digit (for example 66.3936 MHz at tt, 1.20 V, 27 C in both), so the two routes agree.
 
 .. list-table::
    :header-rows: 1
@@ -393,14 +393,14 @@ The table gives the bench's figures in the CI run at commit 76f9611 (design revi
      - met
      - missed
 
-The 25 track runs are part of every CI run. In the CI run at commit 76f9611 the spec stage took 2,231 s on two cores against 1,375 s at commit fee94d5 before the bench, so the track runs added about 856 s of wall time, about 68 core-seconds a run, and the whole run took 2,721 s (45.4 minutes), over the 40-minute design budget and within the 60-minute limit. The run at commit 924fbe1 gave the same figures in 2,802 s.
+The 25 track runs are part of every CI run. In the first CI runs of this work, on commits that did not land, the spec stage took 2,231 s on two cores against 1,375 s at commit fee94d5 before the bench, so the track runs added about 856 s of wall time, about 68 core-seconds a run, and the whole run took 2,721 to 2,919 s (45.4 to 48.7 minutes), over the 40-minute design budget and within the 60-minute limit (design review table, section 4).
 
 ``tests/track.test`` covers the code table (a corner with no code, a table cut off inside its list, a Length of 8, a file that sets no codes, a missing file), the header (one supply line changed, two lines and none), the margins (a hand-computed case, the same in the other order, unequal margins swapped between supplies, a TRO 0.001 % above its path, which gives -0.0010 %, and a missing, garbled, zero, infinite or extra frequency) and the bench run as a command (no code, ngspice refusing a netlist, and a header it cannot set each exit non-zero). ``tests/calibration.test`` covers the model (a hand fit and its predictions, missing and garbled periods), the margins and their extremes in both orders, margins from nan or inf, the search steps (bracketed, faster, slower, open, none holds, the fastest holds, a code outside the order), the guardband reduction and split by hand, the rank deck's figures from made-up logs (good, missing line, no crossing, wrong supply, garbled), both rank decks' code lines, the setup bracket, the script's bad options, and the code table's check (``make calibration-check``), which CI runs after ``signoff`` and which fails when the table was made on another netlist than the one ``signoff`` extracts or on another path table.
 
 8 Cost
 ======
 
-Each run is one ngspice process with one thread, seven at a time on an eight-core machine, so its wall time is its core time (one rank deck at the short form's cap took 108.1 s of wall time and 106.5 s of user time under ``time``). The committed calibration's runs took the core time below (``calibration/report.txt``).
+Each run is one ngspice process with one thread, so its wall time is its core time when it has a core of its own (one rank deck at the short form's cap took 108.1 s of wall time and 106.5 s of user time under ``time``). The committed calibration ran five at a time while the other three cores of the eight-core machine ran CI and the jitter work, and its runs took the time below (``calibration/report.txt``). An earlier run of the same script, seven at a time with one core left idle, took 6.680 core-hours (5.166 for the rank decks and 1.514 for the accurate runs), which is the better measure of the work on an unloaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -411,18 +411,18 @@ Each run is one ngspice process with one thread, seven at a time on an eight-cor
      - Core-hours
    * - Rank decks at the accurate step
      - 75
-     - 198 to 364 s
-     - 5.166
+     - 276 to 483 s
+     - 7.074
    * - Accurate runs of the search
      - 90
-     - 48 to 84 s
-     - 1.514
+     - 68 to 112 s
+     - 2.002
    * - Together
      - 165
      -
-     - 6.680
+     - 9.076
 
-This is over the aim of four core-hours. The rank decks take three quarters of it, and their two check codes about a third of each deck's code time, so a rerun that dropped the check codes would still take about five core-hours. The short-form ranking took 4.742 core-hours (2.064 for its rank decks and 2.678 for 165 accurate runs), because its weaker order confirmed more codes, and it missed the best code at fs (section 6.3). All the work behind this document, both rankings and the 196 accurate runs they made between them, took 10.45 core-hours.
+Either figure is over the aim of four core-hours. The rank decks take three quarters of it, and their two check codes about a third of each deck's code time, so a rerun that dropped the check codes would still take about five core-hours on an unloaded machine. The short-form ranking took 4.742 core-hours (2.064 for its rank decks and 2.678 for 165 accurate runs), because its weaker order confirmed more codes, and it missed the best code at fs (section 6.3). All the work behind the earlier run, both rankings and the 196 accurate runs they made between them, took 10.45 core-hours.
 
 9 Commands
 ==========

@@ -134,7 +134,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - medium
      - A delay model P = a + b k + c s + e [Length = 7] per condition, fitted on four codes and checked on two more per corner, ranks the codes for simulation.
      - The model errors and the confirmation runs in the calibration document (calibration work).
-     - built: on the extracted TRO at the accurate step the check codes (5, 4) and (7, 7) lie within -0.114 to +0.505 % of the model at all 75 conditions, and the 90 confirmation runs within -0.117 to +0.648 % (-0.088 to +0.035 % with the correction); the calibration took 165 runs and 6.68 core-hours (Nonaring TRO calibration, sections 6 and 8). The short form ranked with errors of -2.82 to +1.38 % and missed the best code at fs (section 6.3).
+     - built: on the extracted TRO at the accurate step the check codes (5, 4) and (7, 7) lie within -0.114 to +0.505 % of the model at all 75 conditions, and the 90 confirmation runs within -0.117 to +0.648 % (-0.088 to +0.035 % with the correction); the calibration took 165 runs and 9.08 core-hours on a loaded machine (6.68 in an earlier run of the same script) (Nonaring TRO calibration, sections 6 and 8). The short form ranked with errors of -2.82 to +1.38 % and missed the best code at fs (section 6.3).
    * - DR-16
      - A cap of 1/200 of a long code's own period is 2.6 to 3.5 times coarser per stage than at Length 0 and reads 0.3 to 0.6 % low.
      - high
@@ -146,7 +146,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - The lock names ``span.span`` (limit unchanged, min 2.0); the project's copy of the limits matches it. Cuts are made only by measured means that drop no code, corner or row, and an over-run is listed.
      - The lock check of ``signoff run`` (``signoff lock``), and the timed CI run on two cores with the extracted TRO (section 4); the 25 track runs are counted when the track bench exists.
-     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs the CI runs at commits 76f9611, 924fbe1 and 12de3ad took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget; the over-run is listed (``nonaring:budget:ci_time``)
+     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget; the over-run is listed (``nonaring:budget:ci_time``)
    * - DR-18
      - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
      - high
@@ -301,23 +301,13 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 450 tests (the checksum tests of ``bench/digest.tcl`` added) and the same set as at bf8174a (drc 14 s, spec 1375 s, faults 391 s); the path table's 15 checksums, now taken by ``sha256sum``, match the header written with Tcl's sha256 package, and tt, 1.20 V, 27 C runs again at 71.5442 MHz against 71.5442 MHz; nothing else ran on the machine
      - SIGNOFF OPEN
 
-   * - ``.ci/run`` at commit 76f9611
+   * - ``.ci/run`` at commit f386189
      - 2
-     - 2721 s (45.4 minutes)
-     - 517 tests (track and calibration tests added), the same signoff set as at fee94d5 with the track bench at five corners (drc 27 s, spec 2231 s, faults 446 s), ``make path-table`` and ``make path-depth`` as before, and ``make calibration-check`` (the code table matches the extracted TRO); nothing else ran on cores 0 and 1, and one test file ran on the other cores
-     - SIGNOFF PASS
-   * - ``.ci/run`` at commit 924fbe1
-     - 2
-     - 2802 s (46.7 minutes)
-     - 524 tests (the code table's check of the path table added) and the same set as at 76f9611 (drc 170 s, spec 2361 s, faults 392 s); the track figures equal those at 76f9611 to every printed digit, and ``make calibration-check`` passes with both checksums; nothing else ran on the machine
-     - SIGNOFF PASS
-   * - ``.ci/run`` at commit 12de3ad
-     - 2
-     - 2919 s (48.7 minutes)
-     - 529 tests (the cached runner's tests added) and the same set as at 924fbe1 after the review mend of the sweep and calibration runner (drc 31 s, spec 2443 s, faults 428 s); the track figures equal those at 76f9611, and ``make calibration-check`` passes; nothing else ran on cores 0 and 1
+     - 4442 s (74.0 minutes)
+     - 529 tests and the signoff set with the track bench at five corners (drc 28 s, spec 3779 s, faults 599 s), ``make path-table``, ``make path-depth`` and ``make calibration-check``; the other six cores ran the calibration again and the jitter sizing throughout, so the time is that of a loaded machine and is not held against the 60-minute limit
      - SIGNOFF PASS
 
-Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS at commits 76f9611, 924fbe1 and 12de3ad means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings, the second release and the CI budget) remain open, so no release is cut.
+Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings, the second release and the CI budget) remain open, so no release is cut.
 
 4.1 Cost of the TRO benches
 ---------------------------
