@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench jitter jitter.tcl]
+source [file join $root bench jitter estimate.tcl]
 set cases [file join $root tests cases jitter]
 file mkdir [file join $root build tests jitter]
 configure -tmpdir [file join $root build tests jitter]
@@ -269,5 +269,46 @@ test run-no-netlist {the bench exits non-zero without a netlist} -body {
     bench -corner tt -vdd 1.2 -temp 27 -table [case sources.tcl] \
         -netlist [case tro_gone.spice] -dir [file join [temporaryDirectory] no_netlist]
 } -match glob -result {1 {jitter: netlist not found: *tro_gone.spice}}
+
+# ------------------------------------------------------------------------------
+# Hand estimate
+# ------------------------------------------------------------------------------
+# Hand calculation: (1 mV / 4 V/ns)^2 + (1 mV / 5 V/ns)^2 + 2 (2 mV / 2 V/ns)^2
+# = 0.0625 + 0.04 + 2 ps^2 = 2.1025 ps^2, so the period RMS is 1.45 ps
+test estimate-hand {two stages' delay noise adds to the hand-computed period RMS} -body {
+    format %.4f [expr {1e12 * [estimate::period_rms {f0 nand f1 nominal} {nand 1e-3 nominal 2e-3} \
+        {f0 {4e9 -5e9} f1 {2e9 -2e9}}]}]
+} -result 1.4500
+
+test estimate-swapped {the kinds' noise swapped gives another figure} -body {
+    format %.4f [expr {1e12 * [estimate::period_rms {f0 nand f1 nominal} {nand 2e-3 nominal 1e-3} \
+        {f0 {4e9 -5e9} f1 {2e9 -2e9}}]}]
+} -result [format %.4f [expr {sqrt(0.25 + 0.16 + 0.5)}]]
+
+foreach {name slopes pattern} {
+    missing {f0 {4e9 -5e9}}                     {no slopes for net f1}
+    zero    {f0 {4e9 -5e9} f1 {2e9 0}}          {slope of net f1 cannot be used: '0'}
+    garbled {f0 {4e9 -5e9} f1 {2e9 -2e9x}}      {slope of net f1 cannot be used: '-2e9x'}
+} {
+    test estimate-$name "the estimate fails: $name" -body {
+        failure {estimate::period_rms {f0 nand f1 nominal} {nand 1e-3 nominal 2e-3} $slopes}
+    } -result $pattern
+}
+
+test compare-inside {a ratio inside a factor of 1.5 passes, either way} -body {
+    list [format %.4f [estimate::compare 1.49 1.0 1.5]] [format %.4f [estimate::compare 1.0 1.49 1.5]]
+} -result {1.4900 0.6711}
+
+test compare-high {a ratio just past 1.5 fails} -body {
+    failure {estimate::compare 1.51 1.0 1.5}
+} -result {the simulated jitter is 1.510 times the estimate, outside a factor of 1.5}
+
+test compare-low {a ratio just below 1 / 1.5 fails} -body {
+    failure {estimate::compare 1.0 1.51 1.5}
+} -result {the simulated jitter is 0.662 times the estimate, outside a factor of 1.5}
+
+test compare-garbled {a garbled simulated figure fails} -body {
+    failure {estimate::compare 1.2x 1.0 1.5}
+} -result {measured period RMS must be a positive number, not '1.2x'}
 
 cleanupTests

@@ -71,8 +71,9 @@ proc estimate::main {arguments} {
     set names {}
     foreach {net kind} $stages {
         set trip [dict get $table trip_volts $kind]
+        lappend extra "let slope_$net = deriv(v($net))"
         foreach {way sense} {rise rise fall fall} {
-            lappend extra "meas tran slope_${net}_$way deriv v($net) when v($net)=$trip $sense=$edge"
+            lappend extra "meas tran slope_${net}_$way find slope_$net when v($net)=$trip $sense=$edge"
             lappend names slope_${net}_$way
         }
     }

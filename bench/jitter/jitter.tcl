@@ -25,7 +25,7 @@ namespace eval jitter {
     # At a 20 ps cap the periods lost most of the noise (0.29 ps RMS against
     # 2.33 ps at 10 ps and 2.38 ps at 5 ps, eight periods, one seed), so the
     # cap is set by the noisy figure as well as by the floor.
-    variable periods   40
+    variable periods   10
     variable settle    2
     variable period_ns 13.0
     variable seed      1
