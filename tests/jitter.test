@@ -194,6 +194,10 @@ test periods-count {one period fewer than the count set fails} -body {
     failure {jitter::statistics {0 10e-9 22e-9 32e-9 44e-9 54e-9} 6}
 } -result {5 periods found, fewer than the 6 set}
 
+test periods-one {a single period has no spread and fails} -body {
+    failure {jitter::spread {1e-8} 1}
+} -result {1 periods found, fewer than the 2 needed}
+
 test periods-none {no crossing at all fails} -body {
     failure {jitter::statistics {} 2}
 } -result {0 periods found, fewer than the 2 set}
@@ -310,5 +314,34 @@ test compare-low {a ratio just below 1 / 1.5 fails} -body {
 test compare-garbled {a garbled simulated figure fails} -body {
     failure {estimate::compare 1.2x 1.0 1.5}
 } -result {measured period RMS must be a positive number, not '1.2x'}
+
+# ------------------------------------------------------------------------------
+# Pooled runs
+# ------------------------------------------------------------------------------
+proc pool {args} {
+    set command [list [info nameofexecutable] [file join $::root bench jitter pool.tcl] {*}$args]
+    set status [catch {exec {*}$command 2>@1} output]
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] \
+        "child process exited abnormally"]
+    return [list $status [lindex $lines end-3] [lindex $lines end]]
+}
+
+# Hand calculation: the five alternating periods twice have squared
+# deviations summing to 9.6 ns^2, so the RMS is sqrt(9.6 / 9) = 1.0328 ns
+test pool-two {two runs pool into one sample} -body {
+    pool -periods 5 [case crossings.log] [case crossings.log]
+} -result {0 {period_rms_ps      = 1032.7956} {periods            = 10}}
+
+test pool-one {one run is not a pool} -body {
+    lindex [pool -periods 5 [case crossings.log]] 2
+} -result {pool: pooling needs two run logs or more, not 1}
+
+test pool-short {a run with fewer periods than the count fails} -body {
+    lindex [pool -periods 5 [case crossings.log] [case crossings_failed.log]] 2
+} -result {pool: CLK crossing c8 was not found in the window: fewer periods than the 5 set}
+
+test pool-missing {a missing run log fails} -body {
+    lindex [pool -periods 5 [case crossings.log] [case crossings_gone.log]] 2
+} -match glob -result {pool: run log not found: *crossings_gone.log}
 
 cleanupTests

@@ -148,12 +148,26 @@ proc jitter::statistics {times count} {
     if {$found < $count} {
         error "[expr {max($found, 0)}] periods found, fewer than the $count set"
     }
+    return [spread [periods $times] $count]
+}
+
+# Periods between successive crossings, which must rise in time
+proc jitter::periods {times} {
     set periods {}
     foreach one [lrange $times 0 end-1] two [lrange $times 1 end] {
         if {!($two > $one)} {
             error "crossings do not rise in time ($one then $two)"
         }
         lappend periods [expr {$two - $one}]
+    }
+    return $periods
+}
+
+# Mean, RMS and uncertainty of a list of at least COUNT periods
+proc jitter::spread {periods count} {
+    set found [llength $periods]
+    if {$found < max($count, 2)} {
+        error "$found periods found, fewer than the [expr {max($count, 2)}] needed"
     }
     set mean [expr {[tcl::mathop::+ {*}$periods] / double($found)}]
     set sum 0.0
