@@ -164,7 +164,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - medium
      - The run is timed on the extracted TRO, its step chosen from a noiseless run whose period RMS lies well below 2 ps, its period count capped to the budget, and it prints the count and the uncertainty of the RMS.
      - The noiseless run and the timed run, recorded in the datasheet (jitter work).
-     - not built yet (``nonaring:spec:jitter``)
+     - built: the jitter bench (``bench/jitter/jitter.tcl``) in ``signoff/tro.toml`` at tt, ten periods in CI at a 10 ps cap (462 s of one core under ``signoff sim``, ``minutes`` 30); the same run without noise shows 0.061 ps over 50 periods against 2.376 ps over the long form's 200 periods (four seeded runs of 50, pooled), and the hand estimate from the ``.noise`` sizing gives 2.368 ps (Nonaring cell sheet, section 7.6). The row misses its 2 ps and is listed (``nonaring:spec:jitter``). The cost is 2.5 to 2.6 s of one core a simulated nanosecond, so the plan's 200 periods would take about 6,900 core-seconds in one run.
 
 2 Cases from the second reading of the plan
 ===========================================

@@ -223,6 +223,11 @@ proc jitter::main {arguments} {
         [dict get $found periods] [dict get $settings settle] [expr {1e12 * [dict get $settings cap]}] \
         [expr {1e12 * [dict get $table sample]}] \
         [expr {int($points)}] $simulated $seconds [expr {$seconds / $simulated}]]
+    figures $found
+}
+
+# The bench's figures, as signoff reads them
+proc jitter::figures {found} {
     puts [format "period_rms_ps      = %.4f" [expr {1e12 * [dict get $found rms]}]]
     puts [format "rms_uncertainty_ps = %.4f" [expr {1e12 * [dict get $found uncertainty]}]]
     puts [format "period_mean_ns     = %.5f" [expr {1e9 * [dict get $found mean]}]]

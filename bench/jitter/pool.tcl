@@ -43,10 +43,7 @@ proc pool::main {arguments} {
         lappend periods {*}[jitter::periods $times]
     }
     set found [jitter::spread $periods [expr {[llength $logs] * [dict get $settings periods]}]]
-    puts [format "period_rms_ps      = %.4f" [expr {1e12 * [dict get $found rms]}]]
-    puts [format "rms_uncertainty_ps = %.4f" [expr {1e12 * [dict get $found uncertainty]}]]
-    puts [format "period_mean_ns     = %.5f" [expr {1e9 * [dict get $found mean]}]]
-    puts [format "periods            = %d" [dict get $found periods]]
+    jitter::figures $found
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
