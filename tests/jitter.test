@@ -216,15 +216,15 @@ test periods-backwards {crossings that do not rise fail} -body {
 set logged [jitter::settings {-corner tt -vdd 1.2 -temp 27 -periods 5}]
 
 test times-read {six crossings from an ngspice log} -body {
-    lassign [jitter::times [read_case crossings.log] $logged] times points
+    lassign [jitter::times [read_case crossings.txt] $logged] times points
     set found [jitter::statistics $times 5]
     list [llength $times] $points [format %.6f [expr {1e9 * [dict get $found rms]}]]
 } -result {6 5300 1.095445}
 
 foreach {name file pattern} {
-    failed   crossings_failed.log  {CLK crossing c8 was not found in the window: fewer periods than the 5 set}
-    garbled  crossings_garbled.log {cannot parse ngspice line 'c6                  =  5.2000Warning: step00e-08'}
-    supply   crossings_supply.log  {supply in the jitter run is 1.08 V, not the 1.2 V asked for}
+    failed   crossings_failed.txt  {CLK crossing c8 was not found in the window: fewer periods than the 5 set}
+    garbled  crossings_garbled.txt {cannot parse ngspice line 'c6                  =  5.2000Warning: step00e-08'}
+    supply   crossings_supply.txt  {supply in the jitter run is 1.08 V, not the 1.2 V asked for}
 } {
     test times-$name "a log case fails: $name" -body {
         failure {jitter::times [read_case $file] $logged}
@@ -232,7 +232,7 @@ foreach {name file pattern} {
 }
 
 test times-missing {a log without the last crossing fails} -body {
-    failure {jitter::times [string map {"c8                  =  7.400000e-08\n" ""} [read_case crossings.log]] $logged}
+    failure {jitter::times [string map {"c8                  =  7.400000e-08\n" ""} [read_case crossings.txt]] $logged}
 } -result {measure c8 missing from the ngspice log}
 
 test deck-sources {the deck holds one source a loop net, the seed and the cap} -body {
@@ -329,19 +329,19 @@ proc pool {args} {
 # Hand calculation: the five alternating periods twice have squared
 # deviations summing to 9.6 ns^2, so the RMS is sqrt(9.6 / 9) = 1.0328 ns
 test pool-two {two runs pool into one sample} -body {
-    pool -periods 5 [case crossings.log] [case crossings.log]
+    pool -periods 5 [case crossings.txt] [case crossings.txt]
 } -result {0 {period_rms_ps      = 1032.7956} {periods            = 10}}
 
 test pool-one {one run is not a pool} -body {
-    lindex [pool -periods 5 [case crossings.log]] 2
+    lindex [pool -periods 5 [case crossings.txt]] 2
 } -result {pool: pooling needs two run logs or more, not 1}
 
 test pool-short {a run with fewer periods than the count fails} -body {
-    lindex [pool -periods 5 [case crossings.log] [case crossings_failed.log]] 2
+    lindex [pool -periods 5 [case crossings.txt] [case crossings_failed.txt]] 2
 } -result {pool: CLK crossing c8 was not found in the window: fewer periods than the 5 set}
 
 test pool-missing {a missing run log fails} -body {
-    lindex [pool -periods 5 [case crossings.log] [case crossings_gone.log]] 2
-} -match glob -result {pool: run log not found: *crossings_gone.log}
+    lindex [pool -periods 5 [case crossings.txt] [case crossings_gone.txt]] 2
+} -match glob -result {pool: run log not found: *crossings_gone.txt}
 
 cleanupTests
