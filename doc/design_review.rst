@@ -146,7 +146,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - The lock names ``span.span`` (limit unchanged, min 2.0); the project's copy of the limits matches it. Cuts are made only by measured means that drop no code, corner or row, and an over-run is listed.
      - The lock check of ``signoff run`` (``signoff lock``), and the timed CI run on two cores with the extracted TRO (section 4); the 25 track runs are counted when the track bench exists.
-     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget; the over-run is listed (``nonaring:budget:ci_time``)
+     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget. With the jitter run as well, CI took 3,542 s (59.0 minutes) at commit 57b217d, within the limit by 58 s; the over-run is listed (``nonaring:budget:ci_time``)
    * - DR-18
      - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
      - high
@@ -164,7 +164,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - medium
      - The run is timed on the extracted TRO, its step chosen from a noiseless run whose period RMS lies well below 2 ps, its period count capped to the budget, and it prints the count and the uncertainty of the RMS.
      - The noiseless run and the timed run, recorded in the datasheet (jitter work).
-     - built: the jitter bench (``bench/jitter/jitter.tcl``) in ``signoff/tro.toml`` at tt, ten periods in CI at a 10 ps cap (462 s of one core under ``signoff sim``, ``minutes`` 30); the same run without noise shows 0.061 ps over 50 periods against 2.376 ps over the long form's 200 periods (four seeded runs of 50, pooled), and the hand estimate from the ``.noise`` sizing gives 2.368 ps (Nonaring cell sheet, section 7.6). The row misses its 2 ps and is listed (``nonaring:spec:jitter``). The cost is 2.5 to 2.6 s of one core a simulated nanosecond, so the plan's 200 periods would take about 6,900 core-seconds in one run.
+     - built: the jitter bench (``bench/jitter/jitter.tcl``) in ``signoff/tro.toml`` at tt, ten periods in CI at a 10 ps cap (462 s of one core under ``signoff sim``, ``minutes`` 30); the same run without noise shows 0.061 ps over 50 periods against 2.376 ps over the long form's 200 periods (four seeded runs of 50, pooled), and the hand estimate from the ``.noise`` sizing gives 2.368 ps (Nonaring cell sheet, section 7.6). The row misses its 2 ps and is listed (``nonaring:spec:jitter``). The single-stage match of the sizing holds at the sensitive stage (1.047 in variance) and misses at the nominal stage by a factor of 54, which is listed (``nonaring:case:jitter_match``). In the CI run at commit 57b217d the bench took 530 s and CI 3,542 s. The cost is 2.5 to 2.6 s of one core a simulated nanosecond, so the plan's 200 periods would take about 6,900 core-seconds in one run.
 
 2 Cases from the second reading of the plan
 ===========================================
@@ -305,6 +305,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 2
      - 4442 s (74.0 minutes)
      - 529 tests and the signoff set with the track bench at five corners (drc 28 s, spec 3779 s, faults 599 s), ``make path-table``, ``make path-depth`` and ``make calibration-check``; the other six cores ran the calibration again and the jitter sizing throughout, so the time is that of a loaded machine and is not held against the 60-minute limit
+     - SIGNOFF PASS
+   * - ``.ci/run`` at commit 57b217d
+     - 2
+     - 3542 s (59.0 minutes)
+     - 594 tests (the jitter tests added), the same signoff set with the jitter bench at tt (drc 30 s, spec 2931 s, of which the jitter run 530 s of one core, faults 551 s), ``make path-table``, ``make path-depth`` and ``make calibration-check``; one single-stage match run and one short check ran on two other cores for part of the time. The jitter row prints 2.5921 ps over ten periods
      - SIGNOFF PASS
 
 Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings, the second release and the CI budget) remain open, so no release is cut.
