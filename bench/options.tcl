@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# options.tcl  Command-line options of the bench scripts
+# options.tcl  Options, setting files and revision of bench scripts
 # ------------------------------------------------------------------------------
 
 namespace eval options {}
@@ -27,4 +27,39 @@ proc options::listing {names} {
         return [lindex $names 0]
     }
     return "[join [lrange $names 0 end-1] {, }] or [lindex $names end]"
+}
+
+# Values of NAMES as a Tcl file at PATH sets them, read in a safe
+# interpreter; WHAT names the file in errors
+proc options::read_variables {path what names} {
+    if {![file isfile $path]} {
+        error "$what not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader eval $text} message]} {
+            error "$what $path cannot be read: $message"
+        }
+        set values [dict create]
+        foreach name $names {
+            if {![$reader eval [list info exists $name]]} {
+                error "$what $path sets no $name"
+            }
+            dict set values $name [$reader eval [list set $name]]
+        }
+    } finally {
+        interp delete $reader
+    }
+    return $values
+}
+
+# Revision of the work tree at ROOT, for the header of a generated file
+proc options::revision {root} {
+    if {[catch {exec git -C $root describe --always --dirty --abbrev=12} found]} {
+        return "unknown (git describe failed)"
+    }
+    return $found
 }

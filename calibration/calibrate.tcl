@@ -423,19 +423,12 @@ proc calib::command_line {arguments} {
     return "tclsh calibration/calibrate.tcl [join [lmap word $arguments {expr {[llength $word] > 1 ? "\"$word\"" : $word}}]]"
 }
 
-proc calib::revision {} {
-    variable root
-    if {[catch {exec git -C $root describe --always --dirty --abbrev=12} found]} {
-        return "unknown (git describe failed)"
-    }
-    return $found
-}
-
 proc calib::write_outputs {out context rows rank models first scale predictions accurate calibrated} {
     variable fixed_point
     variable guard_vdd
+    variable root
     set command [command_line [dict get $context arguments]]
-    set revision [revision]
+    set revision [options::revision $root]
     set netlist_sum [dict get $context netlist_sum]
     set processes [dict get $context processes]
     set delta [dict get $context delta]

@@ -104,11 +104,8 @@ proc jitter::deck {settings body table {extra {}}} {
     lappend lines {*}[spice::model_lines $settings]
     lappend lines {*}[spice::solver_lines]
     lappend lines ".options seed=[dict get $settings seed]"
-    lappend lines ".include \"$body\"" ""
-    lappend lines "vsupply vdd  0 {vdd}" "vground vss  0 0"
-    lappend lines "ven     en   0 pwl(0 0 ${start}n 0 [expr {$start + 0.02}]n {vdd})"
-    lappend lines {*}[loop::code_lines $length $sensitivity]
-    lappend lines "cload   clk vss $::trofreq::load" ""
+    lappend lines {*}[loop::circuit_lines $body $length $sensitivity \
+        "pwl(0 0 ${start}n 0 [expr {$start + 0.02}]n {vdd})"] ""
     lappend lines {*}[loop::source_lines [loop::nets $length $sensitivity] \
         [dict get $table sources] $sample [dict get $settings scale]] ""
 

@@ -127,13 +127,14 @@ proc loop::source_lines {stages sources sample {scale 1}} {
     return $lines
 }
 
-# Levels of LEN0 to LEN2 then SEN0 to SEN2 as source lines
-proc loop::code_lines {length sensitivity} {
-    set lines {}
-    set names {len0 len1 len2 sen0 sen1 sen2}
-    foreach name $names bit [trofreq::code_bits $length $sensitivity] {
+# The flat TRO body with its supplies, EN source, code and CLK load
+proc loop::circuit_lines {body length sensitivity enable} {
+    set lines [list ".include \"$body\"" ""]
+    lappend lines "vsupply vdd  0 {vdd}" "vground vss  0 0" "ven     en   0 $enable"
+    foreach name {len0 len1 len2 sen0 sen1 sen2} bit [trofreq::code_bits $length $sensitivity] {
         lappend lines [format "v%-6s %-4s 0 %s" $name $name [expr {$bit ? "{vdd}" : "0"}]]
     }
+    lappend lines "cload   clk vss $::trofreq::load"
     return $lines
 }
 

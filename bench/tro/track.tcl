@@ -42,24 +42,7 @@ proc track::settings {arguments} {
 
 # Code {Length Sensitivity} of a corner from a code table
 proc track::code {path corner} {
-    if {![file isfile $path]} {
-        error "code table not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set reader [interp create -safe]
-    try {
-        if {[catch {$reader eval $text} message]} {
-            error "code table $path cannot be read: $message"
-        }
-        if {![$reader eval {info exists codes}]} {
-            error "code table $path sets no codes"
-        }
-        set codes [$reader eval {set codes}]
-    } finally {
-        interp delete $reader
-    }
+    set codes [dict get [options::read_variables $path "code table" codes] codes]
     if {[catch {dict size $codes}]} {
         error "code table $path: codes is not a list of corners and codes"
     }
