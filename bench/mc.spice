@@ -5,8 +5,11 @@ TRO mismatch
 * One sample a run. The code is set by the sources' levels before the
 * operating point, with EN low (case C-1). The frequency is taken between
 * the rising 90 % crossings of CLK after one settling period. The window is
-* three periods of 14 ns, about 1.1 times the period of the extracted TRO at
-* tt, 1.2 V (12.4 ns); the step cap is step_ps.
+* 0.2 ns and three periods of 12 ns, the period of the extracted TRO at tt,
+* 1.2 V (12.07 ns in the jitter run): the 30 samples of the CI run at
+* 6d76fca reached their last measured crossing by 31.8 ns. The window ends
+* the transient only: sample 1 gave the same crossings to all seven printed
+* digits in windows of 42.2 and 36.2 ns. The step cap is step_ps.
 
 .param step_ps = 200
 
@@ -36,7 +39,7 @@ let v10 = 0.1 * $vsup
 set v90 = "$&v90"
 set v10 = "$&v10"
 save clk
-tran $cap 42.2n 0 $cap
+tran $cap 36.2n 0 $cap
 meas tran t_first when v(clk)=$v90 rise=2
 meas tran t_last  when v(clk)=$v90 rise=3
 meas tran t_low   when v(clk)=$v10 fall=3

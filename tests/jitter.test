@@ -241,7 +241,7 @@ test deck-sources {the deck holds one source a loop net, the seed and the cap} -
     list [llength [lsearch -all $lines inoise_*]] [llength [lsearch -all $lines "meas tran c*"]] \
         [lsearch -inline $lines ".options seed=*"] [lsearch -inline $lines "tran *"] \
         [lsearch -inline $lines "inoise_r8 *"]
-} -result [list 17 6 .options\ seed=1 "tran 1e-11 117.2n 0 1e-11" \
+} -result [list 17 6 .options\ seed=1 "tran 1e-11 104.2n 0 1e-11" \
     "inoise_r8   r8   vss dc 0 trrandom(2 2e-11 0 1.5e-07 0)"]
 
 test settings-periods {fewer than two periods fail} -body {

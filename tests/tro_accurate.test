@@ -78,7 +78,7 @@ test deck-code-lines {two codes at one condition differ only in the code's own l
     only_in $long $short
 } -result [list "TRO at Length 7, Sensitivity 7, accurate step" "* Code (7, 7)" \
     "alter vlen2 dc = \$supply" \
-    "let x = 0.2e-9 + [expr {3.2 * (1 + 0.25 * 7 + 0.16 * 7)}] * \$probe"]
+    "let x = 0.2e-9 + [expr {2.8 * (1 + 0.25 * 7 + 0.16 * 7)}] * \$probe"]
 
 test deck-cap {the cap is the probe period over cap_div, or over -div} -body {
     list [regexp -all {let x = \$probe / 205\n} [trofreq::deck [settings 7 7]]] \

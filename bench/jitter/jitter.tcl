@@ -88,8 +88,14 @@ proc jitter::crossings {settings} {
     return $numbers
 }
 
+# The window holds one period more than it measures: the CI run at 6d76fca
+# (mean period 12.07 ns against the estimate of 13.0) reached its last
+# crossing at 151.4 ns, 17.8 ns before a window of one spare period ends.
+# That run's deck with the window cut from 182.2 to 169.2 ns gave the same
+# eleven crossings to all seven printed digits: the window ends the
+# transient, and the seeded sources draw the same values.
 proc jitter::window_ns {settings} {
-    set count [expr {[dict get $settings settle] + [dict get $settings periods] + 2}]
+    set count [expr {[dict get $settings settle] + [dict get $settings periods] + 1}]
     return [expr {$::trofreq::start + $count * [dict get $settings period_ns]}]
 }
 

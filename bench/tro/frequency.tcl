@@ -43,10 +43,17 @@ namespace eval trofreq {
     # Period estimate in units of the (0, 0) period, for the window only:
     # each Length code adds length_unit and each sensitive pair sens_unit
     # (the extracted TRO's short form gives 0.24 and 0.15 at tt), and the
-    # window holds settle + measured + window_spare estimated periods.
+    # window holds settle + measured + window_spare estimated periods. The
+    # 25 track runs of the CI run at 6d76fca needed 2.35 to 2.61 estimated
+    # periods to the last crossing they measure (ss at 1.32 V the most), so
+    # 0.8 leaves 7 % or more; a window that falls short is run again at three
+    # times its length. The window ends the transient only: at tt, 1.2 V,
+    # 27 C the four crossings came out equal to all seven printed digits at
+    # spares of 1.2 and 0.8, for code (6, 5) at the accurate step and for
+    # code (0, 0) at the short form's cap.
     variable length_unit  0.25
     variable sens_unit    0.16
-    variable window_spare 1.2
+    variable window_spare 0.8
     variable start        0.2
 }
 
