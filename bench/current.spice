@@ -28,10 +28,11 @@ vcap    capn 0 {step_ps}
 
 .control
 set num_threads=1
-op
-let vsup = v(vdd)
+* The levels come from the sources themselves: each transient runs its own
+* operating point, so none is run before the first
+let vsup = @vsupply[dc]
 set vsup = "$&vsup"
-let x = v(capn) * 1e-12
+let x = @vcap[dc] * 1e-12
 set cap = "$&x"
 let v90 = 0.9 * $vsup
 let v10 = 0.1 * $vsup

@@ -38,14 +38,15 @@ cload   clk vss 30f
 
 .control
 set num_threads=1
-op
-let vsup = v(vdd)
+* The levels come from the sources themselves: each transient runs its own
+* operating point, so none is run before the first
+let vsup = @vsupply[dc]
 set vsup = "$&vsup"
-let x = v(div)
+let x = @vdiv[dc]
 set div = "$&x"
-let x = v(nset)
+let x = @vsettle[dc]
 set settle = "$&x"
-let x = v(nmea)
+let x = @vmeas[dc]
 set measured = "$&x"
 let x = $settle + 1
 set first = "$&x"

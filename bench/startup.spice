@@ -30,10 +30,11 @@ vdiv    div  0 {step_div}
 
 .control
 set num_threads=1
-op
-let vsup = v(vdd)
+* The levels come from the sources themselves: each transient runs its own
+* operating point, so none is run before the first
+let vsup = @vsupply[dc]
 set vsup = "$&vsup"
-let x = v(div)
+let x = @vdiv[dc]
 set div = "$&x"
 let v10 = 0.1 * $vsup
 let v90 = 0.9 * $vsup

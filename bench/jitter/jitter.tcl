@@ -24,8 +24,11 @@ namespace eval jitter {
     # 1 and the first seed card of a deck wins, so a run by hand uses it too.
     # At a 20 ps cap the periods lost most of the noise (0.29 ps RMS against
     # 2.33 ps at 10 ps and 2.38 ps at 5 ps, eight periods, one seed), so the
-    # cap is set by the noisy figure as well as by the floor.
-    variable periods   10
+    # cap is set by the noisy figure as well as by the floor. Six periods
+    # keep a clean two-core CI run on this machine under 60 minutes with the
+    # 25 track runs (Nonaring cell sheet, section 7.6.3); the long form runs
+    # outside CI.
+    variable periods   6
     variable settle    2
     variable period_ns 13.0
     variable seed      1
@@ -115,9 +118,11 @@ proc jitter::deck {settings body table {extra {}}} {
     lappend lines {*}[loop::source_lines [loop::nets $length $sensitivity] \
         [dict get $table sources] $sample [dict get $settings scale]] ""
 
-    lappend lines ".control" "op"
-    lappend lines "let x = v(vdd)" "set supply = \"\$&x\""
-    lappend lines "let x = 0.5 * v(vdd)" "set v50 = \"\$&x\""
+    # The supply is read from its source; the transient runs its own
+    # operating point
+    lappend lines ".control"
+    lappend lines "let x = @vsupply\[dc\]" "set supply = \"\$&x\""
+    lappend lines "let x = 0.5 * @vsupply\[dc\]" "set v50 = \"\$&x\""
     set saved clk
     if {[llength $extra]} {
         lappend saved {*}[dict keys [loop::nets $length $sensitivity]]

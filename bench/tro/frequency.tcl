@@ -191,10 +191,12 @@ proc trofreq::probe_lines {} {
     variable probe_div
     variable start
 
-    set lines [list ".control" "op"]
-    lappend lines "let x = v(vdd)" "set supply = \"\$&x\""
+    # The supply is read from its source: each transient runs its own
+    # operating point, so none is run before the first
+    set lines [list ".control"]
+    lappend lines "let x = @vsupply\[dc\]" "set supply = \"\$&x\""
     foreach level {10 50 90} {
-        lappend lines "let x = 0.$level * v(vdd)" "set v$level = \"\$&x\""
+        lappend lines "let x = 0.$level * @vsupply\[dc\]" "set v$level = \"\$&x\""
     }
     lappend lines "set simulated = 0" ""
 
