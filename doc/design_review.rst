@@ -100,8 +100,8 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - The turn-stage fault of the first plan (all four devices of R4's nominal D1 tri-state at 0.15 um) leaves the span near 2.3, so its fault entry could not fail the span row.
      - high
      - The fault undersizes the two input devices of the sensitive tri-state to 0.15 um (Nonaring architecture, section 9.3), which lowers the span at Sensitivity 7; the design is not changed to help the catch.
-     - The fault study on the TRO schematic at every corner (Nonaring cell sheet, section 7.4) and the ``undersized_tristate`` fault entry of ``signoff run``.
-     - built: on the schematic the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The patch now changes the layout as well as the netlist, and on the extracted TRO the span at Sensitivity 7 falls to 1.927 to 1.953 (caught at every corner, Nonaring cell sheet, section 7.4).
+     - The fault study on the TRO schematic at every corner (Nonaring cell sheet, section 7.4) and the ``undersized_tristate`` fault entry of ``signoff run``, judged on ``delay_ratio`` from commit ab331b8 (DR-13).
+     - built: on the schematic the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The patch now changes the layout as well as the netlist, and on the extracted TRO the span at Sensitivity 7 falls to 1.927 to 1.953 (caught at every corner, Nonaring cell sheet, section 7.4). On the delay-ratio row the same patch gives 5.208 at ff and no value at the other four corners, where the sensitive ring is too slow for the bench's window; both fail the row.
 
 Every finding not built yet has a row in ``signoff/pending``.
 
@@ -122,7 +122,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - ``bench/span.spice`` runs the four codes (Length 0 and 7 at Sensitivity 0 and 7) with the windows, step cap and crossings of the length bench, whose ``min_step_pct`` stays; the fault runs the span bench only.
      - The span bench and the ``undersized_tristate`` fault entry in ``signoff run``, and the timed CI run on two cores with the extracted TRO (section 4).
-     - built: in the CI run at commit 59b0cd5 on two cores the fault's span runs took 743 core-seconds (five runs of four codes) against 2,222 for the length runs it made at commit 77e553d, and the whole run took 2,195 s (36.6 minutes, section 4)
+     - built: in the CI run at commit 59b0cd5 on two cores the fault's span runs took 743 core-seconds (five runs of four codes) against 2,222 for the length runs it made at commit 77e553d, and the whole run took 2,195 s (36.6 minutes, section 4). With the track and jitter runs CI passed 60 minutes (commit 6d76fca, section 4), so from commit ab331b8 the fault is judged on ``delay_ratio``, the row whose upper bound keeps the span at Sensitivity 7 above 2 (DR-4): the ring bench at five corners in place of a rebuilt span bench, a departure from the plan's section 9.3, which names the span row (Nonaring cell sheet, section 7.4)
    * - DR-14
      - The short form caps the step at T0 / 25 and reads absolute frequencies 2 to 6.5 % low, so a track or calibration figure taken so could pass a TRO that crosses its path.
      - high
@@ -192,7 +192,7 @@ A second reading of the plan and the specification raised four cases, numbered h
      - high
      - One code per process corner must hold at -40, 27 and 125 C and at all five supplies. It is confirmed on the extracted netlist outside CI and never refitted for a crossing.
      - The calibration script and ``doc/crossings.rst``. At tt, 1.20 V the extracted delay-cell ring (``signoff sim signoff/tro.toml ring --corner tt --at temp=-40,27,125``) and the path (``tclsh bench/path/fpath.tcl -process tt -vdd 1.2 -temp T``) were run at -40, 27 and 125 C, with the stacked sensitive tri-state and the 59-gate path of that time. The path is 1.5 % faster at -40 C and 2.3 % slower at 125 C than at 27 C. The nominal ring follows it within 0.05 % at -40 C and falls 0.5 % further at 125 C, but the sensitive ring is 1.9 % faster at -40 C and gains 0.4 % on the path, which would leave a 0.5 % margin near 0.1 %.
-     - built for the calibration: each corner's code holds δ at -40, 27 and 125 C at all five supplies (``calibration/confirm.csv``; Nonaring TRO calibration, section 4). The least margin falls at -40 C at every corner, and the sensitive pairs' drift puts 8 to 15 % more margin at 125 C (section 5.1), which misses the track_close stretch row at ss, sf and fs (``nonaring:spec:track_close``). The crossings are not run (``nonaring:study:crossings``).
+     - built for the calibration: each corner's code holds δ at -40, 27 and 125 C at all five supplies (``calibration/confirm.csv``; Nonaring TRO calibration, section 4). The least margin falls at -40 C at every corner, and the sensitive pairs' drift puts 8 to 15 % more margin at 125 C (section 5.1), which misses the track_close stretch row at ss, sf and fs (``nonaring:spec:track_close``). At the sf and fs crossings (1.08 V, -40 and 125 C) the track bench holds the code below its path, least margin 1.43 % at sf, -40 C (Nonaring crossings, section 3).
    * - C-3
      - Setup bisected for one data polarity can report f_path about 1 % high when the slower chain edge arrives with the other polarity, so track_below passes on a TRO that outruns its path. A lone sg13g2_dfrbp_1, bisected outside the project (110 ngspice runs, 10 % clock-to-Q push-out as the criterion), needed 118.0 ps for rising and 118.5 ps for falling data at tt, but 203.9 ps and 194.4 ps at ss, 1.08 V, 125 C, so the polarities differ where the margin is least.
      - medium
@@ -225,6 +225,43 @@ A second reading of the plan and the specification raised four cases, numbered h
      - The standby share is set again from the delay-cell bench, and the delay cell's idle state is chosen so that disabled tri-states leak through stacked off devices where it can.
      - The standby bench at (0,0) and (7,7), and the delay-cell study. No variant studied draws less than 15.3 nA for the 22 delay cells at ff, 1.32 V, 27 C, much of it gate current, and the revised plan (section 4.6) gives the loop 45 nA. With the 0.41 um tri-state the 22 cells draw 35.9 nA with D1 at the D0 level and 46.1 nA with D1 at the other level (``tclsh bench/sensitivity/study.tcl report``). Holding D1 at the level of D0 when idle saves about a fifth.
      - open: the 45 nA share holds only with D1 at the D0 level. The other parts are measured at ff, 1.32 V, 27 C: the 11 control strips 12.5 nA or less (``strip_leakage``, share 15 nA, with the decode gates at minimum length; 38.6 nA at the 0.26 um they had before), the decoders 3.5 nA, the buffer 3.8 nA and the NAND 0.16 nA, so the parts sum to 55.9 to 66.1 nA against the 100 nA row (Nonaring cell sheet, section 6; ``nonaring:budget:loop_standby``)
+
+The crossings of the specification's ranges (Nonaring crossings) added F-2 to F-5. The runs are those of ``tclsh bench/crossings/crossings.tcl run`` at commit ab331b8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F-2
+     - The extracted TRO at ss, 1.08 V, -40 C costs about 25 times a tt run per Newton iteration under ngspice's default sparse solver, with fewer time points and iterations than at tt; the ``rc`` TRO costs about 13 times its KLU run at tt.
+     - medium
+     - The TRO's crossing runs use KLU (``signoff/crossings.toml``, ``signoff/crossings_rc.toml``), shown equal to the default solver to every printed digit at tt (span and startup) and on the probe at ss, -40 C. The cells and sign-off keep the default solver, since KLU's operating point failed on the decoder bench at ss, -40 C.
+     - The probe runs with ngspice's statistics and the KLU comparison (Nonaring crossings, section 2).
+     - built: the TRO's span run at ss, 1.08 V, -40 C took 128 s with KLU
+   * - F-3
+     - ``tristate_leakage`` (at most 600 pA, held at the sign-off corners) misses at every hot crossing: 15.07 nA at ff, 1.32 V, 125 C, 12.76 nA at ff, 1.08 V, 5.58 nA at sf and 1.37 nA at fs, at 125 C.
+     - medium
+     - Not mended: longer or stacked off devices in the tri-state slow the loop at every corner and would need new layouts and a new calibration. The loop starts and spans at those crossings.
+     - The crossing runs (Nonaring crossings, section 3).
+     - open, listed (``nonaring:crossing:tristate_leakage``)
+   * - F-4
+     - ``delay_ratio`` (1.5 to 2.5, DR-4) falls to 1.340 at ss, 1.08 V, 1.495 at ss, 1.32 V, 1.439 at sf and 1.402 at fs, at -40 C.
+     - medium
+     - Not mended: a slower sensitive input device moves every TRO frequency (new layouts, extraction and calibration), and the hot ratio (2.11 at ff, 125 C) leaves a factor of 1.18 under 2.5 against the 1.12 needed. The TRO's Sensitivity steps hold at those crossings (1.72 % or more against 0.5 %).
+     - The crossing runs and one sensitivity run at each cold crossing (Nonaring crossings, section 3).
+     - open, listed (``nonaring:crossing:delay_ratio``)
+   * - F-5
+     - ``pair_select`` (at least 1.3) falls to 1.177 at ss, 1.08 V, 1.298 at ss, 1.32 V, 1.192 at sf and 1.198 at fs, at -40 C, for the reason of F-4.
+     - medium
+     - Not mended, as F-4.
+     - The crossing runs (Nonaring crossings, section 3).
+     - open, listed (``nonaring:crossing:pair_select``)
 
 4 Runs
 ======

@@ -30,6 +30,8 @@ Each process corner runs the TRO at one calibrated code, committed in `calibrati
 
 The period jitter of the extracted TRO at Length 4, Sensitivity 4 is measured at tt by `bench/jitter/jitter.tcl`, which puts a Gaussian current source on every loop net. The sources are sized against `.noise` by `tclsh bench/jitter/sizing.tcl` (committed in `bench/jitter/sources.tcl`), and `doc/cells.rst` (section 7.6) gives the sizing, the numerical floor and the figures.
 
+Outside CI, `tclsh bench/crossings/crossings.tcl run -jobs N` runs every block's shortest bench where the specification's ranges cross (ss at -40 C, ff at 125 C, sf and fs at 1.08 V at both temperature ends, and the wires with resistance at the ff and ss sign-off corners), about 25 core-minutes in all, and `tclsh bench/crossings/crossings.tcl report` judges the runs and writes the tables of `doc/crossings.rst`. The TRO's runs there use `signoff/crossings.toml` and `signoff/crossings_rc.toml`, which add ngspice's KLU solver; sign-off keeps the default solver.
+
 ## 2 Tools
 
 The project needs the tools below, all of which come with the chip machine. None is installed by the project, and none of their files is copied into it.
@@ -70,9 +72,9 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `lib/nonaring/` | generator package (`package require nonaring`) and `rules.tcl` |
 | `layout/` | Magic Tcl scripts that draw the cells |
 | `netlist/` | schematic netlists; `decoders.tcl` writes the two decoder netlists from the generators' gate plans |
-| `bench/` | ngspice benches; `bench/path/` for the critical path and its table, `bench/tro/` for TRO frequencies at the accurate step and the track bench, `bench/jitter/` for the jitter bench and its noise sources, `bench/loop/` and `bench/sensitivity/` for studies |
+| `bench/` | ngspice benches; `bench/path/` for the critical path and its table, `bench/tro/` for TRO frequencies at the accurate step and the track bench, `bench/jitter/` for the jitter bench and its noise sources, `bench/crossings/` for the crossing runs, `bench/loop/` and `bench/sensitivity/` for studies |
 | `calibration/` | the calibration script, its delay model and the committed code table with its run figures |
 | `checks/` | the guard-ring check, KLayout Python run on the GDS that Magic writes |
-| `signoff/` | sign-off configuration, locked limits, pending list, and `tro_rc.toml` for the wire-resistance study (not run in CI) |
+| `signoff/` | sign-off configuration, locked limits, pending list, `tro_rc.toml` for the wire-resistance study, and `crossings.toml` and `crossings_rc.toml` for the crossing runs (none of these three run in CI) |
 | `tests/` | test runner and tests, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | design review table and design documents |
