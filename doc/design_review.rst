@@ -348,6 +348,16 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 3542 s (59.0 minutes)
      - 594 tests (the jitter tests added), the same signoff set with the jitter bench at tt (drc 30 s, spec 2931 s, of which the jitter run 530 s of one core, faults 551 s), ``make path-table``, ``make path-depth`` and ``make calibration-check``; one single-stage match run and one short check ran on two other cores for part of the time. The jitter row prints 2.5921 ps over ten periods
      - SIGNOFF PASS
+   * - ``.ci/run`` at commit 6d76fca
+     - 2
+     - not ended: its spec stage alone took 3,511 s (58.5 minutes)
+     - the same set as at 57b217d; nothing else ran on the machine. The run was cut off with its session after the spec stage, so its faults and verdict are not known; the over-run was listed (``nonaring:budget:ci_time``)
+     - none
+   * - ``.ci/run`` at commit ab331b8
+     - 2
+     - 4485 s (74.8 minutes)
+     - 594 tests and the same signoff set with the undersized_tristate fault judged on ``delay_ratio`` (spec 4,237 s, faults 175 s); single-core studies ran beside it for its first 30 minutes and six crossing runs after them, so the time is that of a loaded machine and is not held against the 60-minute limit. Its figures match the run at 6d76fca to every printed digit (span 2.3084 at sf, jitter 2.5921 ps, track_close 17.429 %)
+     - SIGNOFF PASS
 
 Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings, the second release and the CI budget) remain open, so no release is cut.
 

@@ -195,6 +195,10 @@ test command-track {the track bench sets the temperature only; it sweeps the sup
     crossings::command fs_low_hot track /d
 } -result {signoff sim signoff/crossings.toml track --corner fs --at temp=125 --out /d/fs_low_hot/track -j 1}
 
+test command-standby {the TRO's standby operating point uses KLU} -body {
+    crossings::command ss_cold_low standby /d
+} -result {signoff sim signoff/crossings.toml standby --corner ss --at vdd=1.08 --at temp=-40 --out /d/ss_cold_low/standby -j 1}
+
 test command-cell {a cell's bench keeps the default solver} -body {
     crossings::command rc_ss decoder /d
 } -result {signoff sim signoff/tro_rc.toml decoder --corner ss --out /d/rc_ss/decoder -j 1}

@@ -62,11 +62,14 @@ namespace eval crossings {
 
     # The TRO's benches run on the same configuration with ngspice's KLU
     # solver, which at ss, -40 C costs about a 25th of the default solver's
-    # time and gives the same crossings (signoff/crossings.toml); the cells'
-    # benches and the standby bench, an operating point, keep the default
-    # solver, under which the decoder's operating point converges there and
-    # KLU's does not
-    variable klu_benches {startup span track}
+    # time and gives the same crossings (signoff/crossings.toml). The standby
+    # bench, an operating point, does too: at ss, 1.08 V, -40 C the default
+    # solver found no operating point in signoff's 30 minutes, and KLU found
+    # one in 8 s. The cells' benches keep the default solver, under which the
+    # decoder's operating point converges there and KLU's does not. The long
+    # benches set the order of the runs.
+    variable klu_benches  {startup span track standby}
+    variable long_benches {startup span track}
     variable klu_configs {
         signoff/tro.toml    signoff/crossings.toml
         signoff/tro_rc.toml signoff/crossings_rc.toml
@@ -134,13 +137,13 @@ proc crossings::result_file {dir name bench} {
     return [file join $dir $name $bench.txt]
 }
 
-# Rough cost order, longest first: the TRO's benches (KLU), three times as
-# long with wire resistance; the cells' benches, about 25 times as long at
-# ss, -40 C under the default solver
+# Rough cost order, longest first: the TRO's transient benches (KLU), three
+# times as long with wire resistance; the cells' benches, about 25 times as
+# long at ss, -40 C under the default solver
 proc crossings::weight {name bench} {
-    variable klu_benches
+    variable long_benches
     set settings [crossing $name]
-    if {$bench in $klu_benches} {
+    if {$bench in $long_benches} {
         set weight 100
     } elseif {[dict get $settings process] eq "ss" && [dict get $settings temp] eq "-40"} {
         set weight 25
