@@ -63,12 +63,14 @@ The cold slow run takes fewer time points and fewer iterations than tt, so the s
 
 The same holds for the wires: the probe on the ``rc``-extracted TRO at tt took 770 s with the default solver and 60 s with KLU, the crossings agreeing within 0.07 ps (12.66274 against 12.66267 ns); the extracted TRO with ``rc`` has 13,779 resistors. At tt on the capacitance-only TRO the two solvers cost about the same, and KLU gave the span bench's figure and the startup bench's figure at tt equal to the default solver's to every printed digit (span 2.3269802289, startup 0.0748706 periods, ``signoff sim signoff/crossings.toml span startup --corner tt`` against the CI run at commit ab331b8).
 
-The TRO's crossing runs (startup, span and track) therefore use ``signoff/crossings.toml`` and ``signoff/crossings_rc.toml``, which add KLU to ``signoff/tro.toml`` and ``signoff/tro_rc.toml``. The cells' benches and the standby bench keep the default solver: with KLU the decoder bench's operating point failed at ss, 1.08 V, -40 C. With KLU the ss, -40 C span run took 128 s and its startup run 63 s, against 128 s and 69 s for the same benches at tt (each on one core, with seven other runs on the machine; section 4 gives every run's time). Sign-off keeps the default solver.
+The TRO's crossing runs (startup, span, standby and track) therefore use ``signoff/crossings.toml`` and ``signoff/crossings_rc.toml``, which add KLU to ``signoff/tro.toml`` and ``signoff/tro_rc.toml``. The cells' benches keep the default solver: with KLU the decoder bench's operating point failed at ss, 1.08 V, -40 C. With KLU the ss, -40 C span run took 128 s and its startup run 63 s, against 128 s and 69 s for the same benches at tt (each on one core, with seven other runs on the machine, at commit ab331b8). Sign-off keeps the default solver.
+
+The standby bench first ran under the default solver, at commit 0cce2a7. At ss, 1.08 V, -40 C it gave no figure: ngspice's gmin stepping and source stepping both failed, and its transient operating point had not ended when signoff stopped the run after 30 minutes. Under KLU the same operating point took 8 s (0.4749 nA): its first Newton attempt reported a singular matrix at ``xtro.xpair3_f_en0s`` (an enable of the third delay pair, the output of a decode inverter), and dynamic gmin stepping then converged. Why the default solver fails there was not studied. At the other nine crossings the two solvers gave the same figure within 0.06 % (the widest gap 0.83293 against 0.83338 nA at the ss wiring crossing; 1,260.8 nA under both at ff, 1.32 V, 125 C), so the standby bench joined the KLU runs at commit 20ab3d7 and section 4 shows its KLU figures.
 
 3 Judgement
 ===========
 
-Every crossing ran (the runs of section 4, made at commit ab331b8, whose layouts are those of every later commit in this document). The TRO oscillates and starts at every crossing, including ss at -40 C and both wiring crossings: start-up takes at most 0.082 periods (ff, 1.32 V, 125 C) against 3, and the span is at least 2.22 (ff, 1.32 V, 125 C) against 2.0. The decoders and the delay pair give no logic error anywhere, the buffer's edge is at most 95.5 ps against 150 ps and its load ratio at most 0.643 against 1, and at the sf and fs crossings the calibrated code stays below its path (least margin 1.43 % at sf, -40 C, against 0). The track_close stretch row misses at the hot skewed crossings (21.4 % at sf, 18.6 % at fs, against 10 %), as it does at the sign-off corners (``nonaring:spec:track_close``).
+Every crossing ran (the runs of section 4: the standby runs at commit 20ab3d7 and the rest at commit 0cce2a7, whose layouts, benches and configurations are those of 20ab3d7 except for the standby bench's solver; the same runs at commit ab331b8 gave the same figures to every printed digit). The TRO oscillates and starts at every crossing, including ss at -40 C and both wiring crossings: start-up takes at most 0.082 periods (ff, 1.32 V, 125 C) against 3, and the span is at least 2.22 (ff, 1.32 V, 125 C) against 2.0. The decoders and the delay pair give no logic error anywhere, the buffer's edge is at most 95.5 ps against 150 ps and its load ratio at most 0.643 against 1, and at the sf and fs crossings the calibrated code stays below its path (least margin 1.43 % at sf, -40 C, against 0). The track_close stretch row misses at the hot skewed crossings (21.4 % at sf, 18.6 % at fs, against 10 %), as it does at the sign-off corners (``nonaring:spec:track_close``).
 
 Three cell rows miss:
 
@@ -80,7 +82,7 @@ The rows that these two ratios guard still hold at the TRO there. ``signoff sim 
 
 None of the three was mended. Raising the cold ratio means a longer or narrower input device in the sensitive tri-state, which moves every TRO frequency, so the layouts, the extraction and the calibration (about nine core-hours) would have to be made again, and the hot ratio must stay under 2.5 (2.11 at ff, 125 C leaves a factor of 1.18, and 1.5 / 1.34 needs 1.12). Lowering the hot leakage needs longer or stacked off devices in the tri-state, which slows the loop everywhere. Each miss is listed in ``signoff/pending`` with its figures (``nonaring:crossing:tristate_leakage``, ``nonaring:crossing:delay_ratio``, ``nonaring:crossing:pair_select``) and has a row in the review table (design review, section 1). No row was eased.
 
-The currents of the rows specified at 27 C, reported at the hot crossings: the strips 502 nA, the decoders 146 nA and the buffer 98 nA at ff, 1.32 V, 125 C, against 15, 10 and 10 nA at 27 C; the TRO's standby current is in the TRO table of section 4.
+The currents of the rows specified at 27 C, reported at the hot crossings: the strips 502 nA, the decoders 146 nA and the buffer 98 nA at ff, 1.32 V, 125 C, against 15, 10 and 10 nA at 27 C. The TRO's standby current reaches 1,261 nA at ff, 1.32 V, 125 C, 1,088 nA at ff, 1.08 V, 278 nA at sf and 223 nA at fs, both 1.08 V, 125 C, against the row's 100 nA at ff, 1.32 V, 27 C; it is at most 2.41 nA at every cold crossing. With the wires' resistance at the ff sign-off corner, where the row is judged, it is 53.0 nA.
 
 4 Tables
 ========

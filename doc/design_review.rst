@@ -226,7 +226,7 @@ A second reading of the plan and the specification raised four cases, numbered h
      - The standby bench at (0,0) and (7,7), and the delay-cell study. No variant studied draws less than 15.3 nA for the 22 delay cells at ff, 1.32 V, 27 C, much of it gate current, and the revised plan (section 4.6) gives the loop 45 nA. With the 0.41 um tri-state the 22 cells draw 35.9 nA with D1 at the D0 level and 46.1 nA with D1 at the other level (``tclsh bench/sensitivity/study.tcl report``). Holding D1 at the level of D0 when idle saves about a fifth.
      - open: the 45 nA share holds only with D1 at the D0 level. The other parts are measured at ff, 1.32 V, 27 C: the 11 control strips 12.5 nA or less (``strip_leakage``, share 15 nA, with the decode gates at minimum length; 38.6 nA at the 0.26 um they had before), the decoders 3.5 nA, the buffer 3.8 nA and the NAND 0.16 nA, so the parts sum to 55.9 to 66.1 nA against the 100 nA row (Nonaring cell sheet, section 6; ``nonaring:budget:loop_standby``)
 
-The crossings of the specification's ranges (Nonaring crossings) added F-2 to F-5. The runs are those of ``tclsh bench/crossings/crossings.tcl run`` at commit ab331b8.
+The crossings of the specification's ranges (Nonaring crossings) added F-2 to F-6. The runs are those of ``tclsh bench/crossings/crossings.tcl run`` at commit ab331b8, made again at commit 0cce2a7 with the same figures to every printed digit, and its standby runs at commit 20ab3d7.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,12 @@ The crossings of the specification's ranges (Nonaring crossings) added F-2 to F-
      - Not mended, as F-4.
      - The crossing runs (Nonaring crossings, section 3).
      - open, listed (``nonaring:crossing:pair_select``)
+   * - F-6
+     - The TRO's standby bench under the default solver gives no figure at ss, 1.08 V, -40 C: gmin stepping and source stepping fail and the transient operating point has not ended when signoff stops the run at 30 minutes.
+     - low
+     - The standby bench joins the TRO's KLU crossing runs (commit 20ab3d7), which find the operating point in 8 s (0.4749 nA). Sign-off keeps the default solver; its standby corners converge.
+     - The standby runs at every crossing under both solvers: at the nine crossings where both converge they agree within 0.06 % (Nonaring crossings, section 2).
+     - built
 
 4 Runs
 ======

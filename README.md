@@ -30,7 +30,7 @@ Each process corner runs the TRO at one calibrated code, committed in `calibrati
 
 The period jitter of the extracted TRO at Length 4, Sensitivity 4 is measured at tt by `bench/jitter/jitter.tcl`, which puts a Gaussian current source on every loop net. The sources are sized against `.noise` by `tclsh bench/jitter/sizing.tcl` (committed in `bench/jitter/sources.tcl`), and `doc/cells.rst` (section 7.6) gives the sizing, the numerical floor and the figures.
 
-Outside CI, `tclsh bench/crossings/crossings.tcl run -jobs N` runs every block's shortest bench where the specification's ranges cross (ss at -40 C, ff at 125 C, sf and fs at 1.08 V at both temperature ends, and the wires with resistance at the ff and ss sign-off corners), about two core-hours in all, and `tclsh bench/crossings/crossings.tcl report` judges the runs and writes the tables of `doc/crossings.rst`. The TRO's runs there use `signoff/crossings.toml` and `signoff/crossings_rc.toml`, which add ngspice's KLU solver; sign-off keeps the default solver.
+Outside CI, `tclsh bench/crossings/crossings.tcl run -jobs N` runs every block's shortest bench where the specification's ranges cross (ss at -40 C, ff at 125 C, sf and fs at 1.08 V at both temperature ends, and the wires with resistance at the ff and ss sign-off corners), about 50 core-minutes in all, and `tclsh bench/crossings/crossings.tcl report` judges the runs and writes the tables of `doc/crossings.rst`. The TRO's runs there use `signoff/crossings.toml` and `signoff/crossings_rc.toml`, which add ngspice's KLU solver; sign-off keeps the default solver.
 
 ## 2 Tools
 
