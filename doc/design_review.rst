@@ -364,6 +364,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 4485 s (74.8 minutes)
      - 594 tests and the same signoff set with the undersized_tristate fault judged on ``delay_ratio`` (spec 4,237 s, faults 175 s); single-core studies ran beside it for its first 30 minutes and six crossing runs after them, so the time is that of a loaded machine and is not held against the 60-minute limit. Its figures match the run at 6d76fca to every printed digit (span 2.3084 at sf, jitter 2.5921 ps, track_close 17.429 %)
      - SIGNOFF PASS
+   * - ``.ci/run`` at commit 78fd233
+     - 2
+     - 2127 s (35.5 minutes)
+     - 636 tests and the same signoff set, with no operating point before the first transient of the TRO decks (from commit 7a2fac3), six jitter periods, the shorter track, mc and jitter windows and the undersized_tristate fault judged on ``delay_ratio`` (from commit ab331b8): drc 20 s, spec 1,948 s, of which the jitter run 249 s of one core, faults 133 s; ``make path-table``, ``make path-depth`` and ``make calibration-check``; nothing else ran on the machine. The figures set beside the run at ab331b8 are the same (span 2.3084 at sf, track_close 17.429 % at ss, mismatch 0.0037456); the jitter row prints 2.5536 ps over six periods
+     - SIGNOFF PASS
 
 Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings, the second release and the CI budget) remain open, so no release is cut.
 
