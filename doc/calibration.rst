@@ -393,7 +393,7 @@ The table gives the bench's figures in the CI run at commit f386189 (design revi
      - met
      - missed
 
-The 25 track runs are part of every CI run. In the first CI runs of this work, on commits that did not land, the spec stage took 2,231 s on two cores against 1,375 s at commit fee94d5 before the bench, so the track runs added about 856 s of wall time, about 68 core-seconds a run, and the whole run took 2,721 to 2,919 s (45.4 to 48.7 minutes), over the 40-minute design budget and within the 60-minute limit (design review table, section 4).
+The 25 track runs are part of every CI run. In the first CI runs of this work, on commits that did not land, the spec stage took 2,231 s on two cores against 1,375 s at commit fee94d5 before the bench, so the track runs added about 856 s of wall time, about 68 core-seconds a run, and the whole run took 2,721 to 2,919 s (45.4 to 48.7 minutes), over the 40-minute design budget and within the 60-minute limit (design review table, section 4). With the cuts of commits ab331b8 and 7a2fac3 and the jitter run, the clean CI run at commit 78fd233 took 2,127 s (35.5 minutes) with the same 25 track runs, whose bench took about 1,022 core-seconds there.
 
 ``tests/track.test`` covers the code table (a corner with no code, a table cut off inside its list, a Length of 8, a file that sets no codes, a missing file), the header (one supply line changed, two lines and none), the margins (a hand-computed case, the same in the other order, unequal margins swapped between supplies, a TRO 0.001 % above its path, which gives -0.0010 %, and a missing, garbled, zero, infinite or extra frequency) and the bench run as a command (no code, ngspice refusing a netlist, and a header it cannot set each exit non-zero). ``tests/calibration.test`` covers the model (a hand fit and its predictions, missing and garbled periods), the margins and their extremes in both orders, margins from nan or inf, the search steps (bracketed, faster, slower, open, none holds, the fastest holds, a code outside the order), the guardband reduction and split by hand, the rank deck's figures from made-up logs (good, missing line, no crossing, wrong supply, garbled), both rank decks' code lines, the setup bracket, the script's bad options, and the code table's check (``make calibration-check``), which CI runs after ``signoff`` and which fails when the table was made on another netlist than the one ``signoff`` extracts or on another path table.
 
