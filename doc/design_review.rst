@@ -146,7 +146,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - The lock names ``span.span`` (limit unchanged, min 2.0); the project's copy of the limits matches it. Cuts are made only by measured means that drop no code, corner or row, and an over-run is listed.
      - The lock check of ``signoff run`` (``signoff lock``), and the timed CI run on two cores with the extracted TRO (section 4); the 25 track runs are counted when the track bench exists.
-     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget. With the jitter run as well, CI took 3,542 s (59.0 minutes) at commit 57b217d, within the limit by 58 s; the over-run was listed (``nonaring:budget:ci_time``). With the cuts of commits ab331b8 and 7a2fac3 (track, mc and jitter windows ending nearer their last crossing with the same crossings, no operating point before the first transient, six jitter periods, and the undersized_tristate fault judged on ``delay_ratio``), the clean CI run at commit 78fd233 took 2,127 s (35.5 minutes), within the 40-minute design budget, so the item is removed. The run at commit 960f431, with three more jitter periods, took 4,430 s on a machine that ran the same deck about 2.4 to 2.8 times slower, which does not test the budget; by the run at 78fd233 the three periods add about 84 s of one core (section 4)
+     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget. With the jitter run as well, CI took 3,542 s (59.0 minutes) at commit 57b217d, within the limit by 58 s; the over-run was listed (``nonaring:budget:ci_time``). With the cuts of commits ab331b8 and 7a2fac3 (track, mc and jitter windows ending nearer their last crossing with the same crossings, no operating point before the first transient, six jitter periods, and the undersized_tristate fault judged on ``delay_ratio``), the clean CI run at commit 78fd233 took 2,127 s (35.5 minutes), within the 40-minute design budget, so the item is removed. The run at commit 960f431, with three more jitter periods, took 4,430 s on a machine that ran the same deck about 2.4 to 2.8 times slower, which does not test the budget, and the run at commit 486a25a, with the same code, 3,679 s on the same machine while it ran the jitter deck about 1.5 times slower than at 78fd233; by the run at 78fd233 the three periods add about 84 s of one core (section 4)
    * - DR-18
      - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
      - high
@@ -373,6 +373,11 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 2
      - 4430 s (73.8 minutes)
      - 636 tests and the same signoff set as at 78fd233 with nine jitter periods: drc 49 s, spec 4,173 s, of which the jitter run 609 s of one core (156.2 ns at 3.90 s/ns), faults 174 s; ``make path-table``, ``make path-depth`` and ``make calibration-check``. Nothing else ran on cores 0 and 1, but the machine had been started again before the run and was slower: the Monte Carlo deck of sample 1 at tt, run by hand four times on a free core during the run, took 22.1 to 25.4 s, against about 9.2 s a sample in the run at 78fd233 (277 core-seconds for 30 samples), and the jitter run's 3.90 s/ns compares with 2.13 s/ns there. The time is therefore not held against the 60-minute limit. Its other figures are those of the run at 78fd233 (span 2.3084 at sf, track_close 17.429 % at ss, mismatch 0.0037456); the jitter row prints 2.4952 ps over nine periods (uncertainty 0.62 ps)
+     - SIGNOFF PASS
+   * - ``.ci/run`` at commit 486a25a
+     - 2
+     - 3679 s (61.3 minutes)
+     - 636 tests and the same signoff set as at 960f431, whose code it keeps (it changes only documents and ``signoff/pending``): drc 264 s, spec 3,457 s, of which the jitter run 510 s of one core (156.2 ns at 3.27 s/ns), faults 141 s; ``make path-table``, ``make path-depth`` and ``make calibration-check``; nothing else ran on the machine. The machine was still slower than at 78fd233: the jitter run's 3.27 s/ns against 2.13 s/ns, and the Monte Carlo deck of sample 1 at tt took 14.6 s on a free core just after the run against about 9.2 s a sample there, so the time is not held against the 60-minute limit. Its figures are those of the run at 960f431 (span 2.3084 at sf, track_close 17.429 % at ss, mismatch 0.0037456, jitter 2.4952 ps over nine periods)
      - SIGNOFF PASS
 
 Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings and the second release) remain open, so no release is cut.
