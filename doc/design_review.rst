@@ -146,7 +146,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - The lock names ``span.span`` (limit unchanged, min 2.0); the project's copy of the limits matches it. Cuts are made only by measured means that drop no code, corner or row, and an over-run is listed.
      - The lock check of ``signoff run`` (``signoff lock``), and the timed CI run on two cores with the extracted TRO (section 4); the 25 track runs are counted when the track bench exists.
-     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget. With the jitter run as well, CI took 3,542 s (59.0 minutes) at commit 57b217d, within the limit by 58 s; the over-run was listed (``nonaring:budget:ci_time``). With the cuts of commits ab331b8 and 7a2fac3 (track, mc and jitter windows ending nearer their last crossing with the same crossings, no operating point before the first transient, six jitter periods, and the undersized_tristate fault judged on ``delay_ratio``), the clean CI run at commit 78fd233 took 2,127 s (35.5 minutes), within the 40-minute design budget, so the item is removed. The run at commit 960f431, with three more jitter periods, took 4,430 s on a machine that ran the same deck about 2.4 to 2.8 times slower, which does not test the budget, and the run at commit 486a25a, with the same code, 3,679 s on the same machine while it ran the jitter deck about 1.5 times slower than at 78fd233; by the run at 78fd233 the three periods add about 84 s of one core (section 4)
+     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget. With the jitter run as well, CI took 3,542 s (59.0 minutes) at commit 57b217d, within the limit by 58 s; the over-run was listed (``nonaring:budget:ci_time``). With the cuts of commits ab331b8 and 7a2fac3 (track, mc and jitter windows ending nearer their last crossing with the same crossings, no operating point before the first transient, six jitter periods, and the undersized_tristate fault judged on ``delay_ratio``), the clean CI run at commit 78fd233 took 2,127 s (35.5 minutes), within the 40-minute design budget, so the item is removed. The later runs at commits 960f431 and 486a25a, with three more jitter periods, ran on a slower machine and do not test the budget (section 4); by the run at 78fd233 the three periods add about 84 s of one core
    * - DR-18
      - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
      - high
@@ -164,7 +164,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - medium
      - The run is timed on the extracted TRO, its step chosen from a noiseless run whose period RMS lies well below 2 ps, its period count capped to the budget, and it prints the count and the uncertainty of the RMS.
      - The noiseless run and the timed run, recorded in the datasheet (jitter work).
-     - built: the jitter bench (``bench/jitter/jitter.tcl``) in ``signoff/tro.toml`` at tt at a 10 ps cap (``minutes`` 30); the same run without noise shows 0.061 ps over 50 periods against 2.376 ps over the long form's 200 periods (four seeded runs of 50, pooled), and the hand estimate from the ``.noise`` sizing gives 2.368 ps (Nonaring cell sheet, section 7.6). The row misses its 2 ps and is listed (``nonaring:spec:jitter``). The single-stage match of the sizing holds at the sensitive stage (1.047 in variance) and misses at the nominal stage by a factor of 54, which is listed (``nonaring:case:jitter_match``). CI ran ten periods in the run at commit 57b217d (the bench 530 s, CI 3,542 s), six from commit 7a2fac3 (249 s and 2.5536 ps, uncertainty 0.81 ps, in the run at commit 78fd233, whose 2,127 s set the count) and nine from commit 960f431, the most within the 40-minute design budget (2.4952 ps, uncertainty 0.62 ps, in the run at commit 960f431; section 4). The cost was 2.1 to 2.9 s of one core a simulated nanosecond before the machine was started again (3.9 s/ns after it), so the plan's 200 periods would take about 6,900 core-seconds in one run at 2.6 s/ns.
+     - built: the jitter bench (``bench/jitter/jitter.tcl``) in ``signoff/tro.toml`` at tt at a 10 ps cap (``minutes`` 30); the same run without noise shows 0.061 ps over 50 periods against 2.376 ps over the long form's 200 periods (four seeded runs of 50, pooled), and the hand estimate from the ``.noise`` sizing gives 2.368 ps (Nonaring cell sheet, section 7.6). The row misses its 2 ps and is listed (``nonaring:spec:jitter``). The single-stage match of the sizing holds at the sensitive stage (1.047 in variance) and misses at the nominal stage by a factor of 54, which is listed (``nonaring:case:jitter_match``). CI ran ten periods in the run at commit 57b217d (the bench 530 s, CI 3,542 s), six from commit 7a2fac3 (249 s and 2.5536 ps, uncertainty 0.81 ps, in the run at commit 78fd233, whose 2,127 s set the count) and nine from commit 960f431, the most within the 40-minute design budget (2.4952 ps, uncertainty 0.62 ps, in the run at commit 960f431; section 4). The cost was 2.1 to 2.9 s of one core a simulated nanosecond before the machine was started again (3.2 to 3.9 s/ns after it), so the plan's 200 periods would take about 6,900 core-seconds in one run at 2.6 s/ns.
 
 2 Cases from the second reading of the plan
 ===========================================
@@ -377,10 +377,10 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
    * - ``.ci/run`` at commit 486a25a
      - 2
      - 3679 s (61.3 minutes)
-     - 636 tests and the same signoff set as at 960f431, whose code it keeps (it changes only documents and ``signoff/pending``): drc 264 s, spec 3,457 s, of which the jitter run 510 s of one core (156.2 ns at 3.27 s/ns), faults 141 s; ``make path-table``, ``make path-depth`` and ``make calibration-check``; nothing else ran on the machine. The machine was still slower than at 78fd233: the jitter run's 3.27 s/ns against 2.13 s/ns, and the Monte Carlo deck of sample 1 at tt took 14.6 s on a free core just after the run against about 9.2 s a sample there, so the time is not held against the 60-minute limit. Its figures are those of the run at 960f431 (span 2.3084 at sf, track_close 17.429 % at ss, mismatch 0.0037456, jitter 2.4952 ps over nine periods)
+     - 636 tests and the same signoff set as at 960f431, whose code it keeps (it changes only documents and ``signoff/pending``): drc 264 s, spec 3,457 s, of which the jitter run 510 s of one core (156.2 ns at 3.27 s/ns), faults 141 s; ``make path-table``, ``make path-depth`` and ``make calibration-check``; the only other run was ``tclsh tests/crossings.test`` on another core early in the run. The machine was still slower than at 78fd233: the jitter run's 3.27 s/ns against 2.13 s/ns, and the Monte Carlo deck of sample 1 at tt took 14.6 s on a free core just after the run against about 9.2 s a sample there, so the time is not held against the 60-minute limit. Its figures are those of the run at 960f431 (span 2.3084 at sf, track_close 17.429 % at ss, mismatch 0.0037456, jitter 2.4952 ps over nine periods)
      - SIGNOFF PASS
 
-Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the crossings and the second release) remain open, so no release is cut.
+Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the loop standby budget, the jitter sizing's match, the crossings and the second release) remain open, so no release is cut.
 
 4.1 Cost of the TRO benches
 ---------------------------

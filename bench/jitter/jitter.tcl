@@ -24,12 +24,10 @@ namespace eval jitter {
     # 1 and the first seed card of a deck wins, so a run by hand uses it too.
     # At a 20 ps cap the periods lost most of the noise (0.29 ps RMS against
     # 2.33 ps at 10 ps and 2.38 ps at 5 ps, eight periods, one seed), so the
-    # cap is set by the noisy figure as well as by the floor. With six
-    # periods a clean two-core CI run took 2,127 s at commit 78fd233; each
-    # further period costs about 28 s of one core (13 ns at 2.13 s/ns), and
-    # runs of the same set have differed by 8 %, so nine periods are the most
-    # that keep CI within its 40-minute design budget with the 25 track runs
-    # (Nonaring cell sheet, section 7.6.3). The long form runs outside CI.
+    # cap is set by the noisy figure as well as by the floor. Nine periods
+    # are the most that keep CI within its 40-minute design budget with the
+    # 25 track runs, by the CI run at commit 78fd233 (Nonaring cell sheet,
+    # section 7.6.3); the long form runs outside CI.
     variable periods   9
     variable settle    2
     variable period_ns 13.0
