@@ -28,6 +28,9 @@ vcap    capn 0 {step_ps}
 
 .control
 set num_threads=1
+* Plain Newton never finds the EN-low operating point of the extracted TRO,
+* and gmin stepping starts again from zero after it, so it is skipped
+option noopiter
 * The levels come from the sources themselves: each transient runs its own
 * operating point, so none is run before the first
 let vsup = @vsupply[dc]

@@ -8,13 +8,17 @@ TRO Length codes
 * The frequency is taken between the rising 90 % crossings of CLK that end
 * the settling periods and the measured periods; a code whose CLK does not
 * reach 90 % and 10 % of the supply there fails its measure, and the run with
-* it. A coarse probe of code (0, 0) gives its period first; each code runs
-* for its period estimated from that one, with a sensitive cell counted as
-* 1.1 times the delay ratio that Length 0 shows between Sensitivity 0 and 7
-* (five times before that is measured), so the window is not short; a
-* sensitive cell slower than five nominal ones fails the run. The time step is
-* capped at the (0, 0) period over step_div. Each code prints freqSL, its
-* frequency in MHz at Sensitivity S and Length L.
+* it. A coarse probe of code (0, 0) gives its period first. Each code's
+* period is estimated from the code before it by the cell model, (1.5 + 2 k
+* + 2 (r - 1) s) delays for k active and s sensitive pairs, and its window
+* ends 0.85 estimated periods after the last one measured, about 10 % past
+* the last crossing used; the first code counts a whole period of spare on
+* the probe instead. Until Length 0 shows r between Sensitivity 0 and 7, a
+* sensitive cell counts as 2.5 nominal ones, the delay_ratio row's bound. A
+* window that still holds too few crossings is run once more at three times
+* its length. The time step is capped at the (0, 0) period over step_div.
+* Each code prints freqSL, its frequency in MHz at Sensitivity S and Length
+* L.
 
 .param step_div = 25
 .param settle = 1
@@ -38,6 +42,9 @@ cload   clk vss 30f
 
 .control
 set num_threads=1
+* Plain Newton never finds the EN-low operating point of the extracted TRO,
+* and gmin stepping starts again from zero after it, so it is skipped
+option noopiter
 * The levels come from the sources themselves: each transient runs its own
 * operating point, so none is run before the first
 let vsup = @vsupply[dc]
@@ -58,10 +65,7 @@ set v10 = "$&v10"
 set v90 = "$&v90"
 
 * Probe: code (0, 0) for 30 ns at a 200 ps cap, three periods of the slowest
-* corner, gives the period that sets the step cap and the windows. A
-* sensitive cell counts as five nominal ones until r is measured, so that a
-* cell much slower than designed still gives a figure; a window that still
-* holds too few crossings is run once more at three times its length.
+* corner, gives the period that sets the step cap and the first window.
 save clk
 tran 200p 30n 0 200p
 meas tran t_first when v(clk)=$v90 rise=$first
@@ -69,7 +73,10 @@ meas tran t_last  when v(clk)=$v90 rise=$last
 let p = (t_last - t_first) / $measured
 set period0 = "$&p"
 set simulated = 30
-set ratio = 5
+set ratio = 2.5
+set reference = "$&p"
+set delays_ref = 9.5
+set spare = 1
 destroy all
 foreach sens 0 7
   foreach len 0 1 2 3 4 5 6 7
@@ -87,12 +94,12 @@ foreach sens 0 7
     let b = floor($sens / 4) * $vsup
     alter vsen2 dc = $&b
 
-    * Period estimate in units of the (0, 0) period: 9.5 cell delays at
-    * Length 0, two more per Length code, each sensitive cell as two
+    * Window from the period of the code before
     let active = 4 + $len
-    let sensitive = 2 * min($sens, active)
-    let delays = 1.5 + 2 * active + ($ratio - 1) * sensitive
-    let window = 0.2e-9 + ($settle + $measured + 1) * $period0 * delays / 9.5
+    let sensitive = min($sens, active)
+    let delays = 1.5 + 2 * active + 2 * ($ratio - 1) * sensitive
+    let estimate = $reference * delays / $delays_ref
+    let window = 0.2e-9 + ($settle + $measured + $spare) * estimate
     let cap = $period0 / $div
     save clk
     tran $&cap $&window 0 $&cap
@@ -130,18 +137,22 @@ foreach sens 0 7
     set f$sens$len = "$&f"
     echo "freq$sens$len = $&f"
     * The (0, 7) period against the (0, 0) period gives the delay ratio r of
-    * a sensitive cell, from 1.5 + 8 r delays against 9.5; the later windows
-    * count a sensitive cell as 1.1 r
+    * a sensitive cell, from 1.5 + 8 r delays against 9.5
     let p = (t_last - t_first) / $measured
     if $len = 0
       if $sens = 0
         set period00 = "$&p"
       end
       if $sens = 7
-        let r = 1.1 * (9.5 * p / $period00 - 1.5) / 8
+        let r = (9.5 * p / $period00 - 1.5) / 8
         set ratio = "$&r"
+        let delays = 1.5 + 2 * active + 2 * ($ratio - 1) * sensitive
       end
     end
+    set reference = "$&p"
+    let x = delays
+    set delays_ref = "$&x"
+    set spare = 0.85
     destroy all
   end
 end

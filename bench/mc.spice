@@ -4,12 +4,13 @@ TRO mismatch
 * ------------------------------------------------------------------------------
 * One sample a run. The code is set by the sources' levels before the
 * operating point, with EN low (case C-1). The frequency is taken between
-* the rising 90 % crossings of CLK after one settling period. The window is
-* 0.2 ns and three periods of 12 ns, the period of the extracted TRO at tt,
-* 1.2 V (12.07 ns in the jitter run): the 30 samples of the CI run at
-* 6d76fca reached their last measured crossing by 31.8 ns. The window ends
-* the transient only: sample 1 gave the same crossings to all seven printed
-* digits in windows of 42.2 and 36.2 ns. The step cap is step_ps.
+* the rising 90 % crossings of CLK after one settling period. The 30
+* samples reached their last measured crossing between 31.37 and 31.80 ns
+* in the CI runs at 6d76fca and 7725f70, so the window ends at 33.2 ns, 4 %
+* past the latest; a sample slower than that fails its measure and the run.
+* The window ends the transient only: sample 1 gave the same crossings to
+* all seven printed digits in windows of 42.2 and 36.2 ns. The step cap is
+* step_ps.
 
 .param step_ps = 200
 
@@ -29,6 +30,9 @@ cload   clk vss 30f
 
 .control
 set num_threads=1
+* Plain Newton never finds the EN-low operating point of the extracted TRO,
+* and gmin stepping starts again from zero after it, so it is skipped
+option noopiter
 * The levels come from the sources themselves: each transient runs its own
 * operating point, so none is run before the first
 let vsup = @vsupply[dc]
@@ -40,7 +44,7 @@ let v10 = 0.1 * $vsup
 set v90 = "$&v90"
 set v10 = "$&v10"
 save clk
-tran $cap 36.2n 0 $cap
+tran $cap 33.2n 0 $cap
 meas tran t_first when v(clk)=$v90 rise=2
 meas tran t_last  when v(clk)=$v90 rise=3
 meas tran t_low   when v(clk)=$v10 fall=3

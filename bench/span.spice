@@ -3,13 +3,18 @@ TRO span
 * span.spice  Frequency span of the TRO, Length 0 to 7
 * ------------------------------------------------------------------------------
 * Codes (0, 0), (7, 0), (0, 7) and (7, 7) as (Sensitivity, Length), CLK into
-* 30 fF, with the windows, step cap and crossings of the length bench, so both
-* give the same frequencies. Each code is set while EN is low and its
-* transient starts from the operating point with EN low (case C-1). Length 0
-* runs first at both Sensitivity codes, so the delay ratio r is known before
-* the long (7, 7) window is sized. The step cap is the (0, 0) period over
-* step_div for every code; a cap that followed each code's own period would
-* move the figure away from the length bench.
+* 30 fF, with the step cap and crossings of the length bench, so both give
+* the same frequencies. Each code is set while EN is low and its transient
+* starts from the operating point with EN low (case C-1). The step cap is
+* the (0, 0) period over step_div for every code; a cap that followed each
+* code's own period would move the figure away from the length bench. Each
+* code's window follows the cell model from a measured period, as in the
+* length bench. Length 0 at Sensitivity 7 counts a sensitive cell as six
+* nominal ones, because the undersized_tristate fault runs this bench alone
+* and its sensitive cell took 5.3 to 5.4 delays at tt and ss in the CI run at
+* 7725f70; six keeps that code to one window there. Length 7 is estimated
+* from Length 0 at Sensitivity 0 with a whole period of spare, as the model
+* reads up to 9 % short over seven Length codes.
 
 .param step_div = 25
 .param settle   = 1
@@ -33,6 +38,9 @@ cload   clk vss 30f
 
 .control
 set num_threads=1
+* Plain Newton never finds the EN-low operating point of the extracted TRO,
+* and gmin stepping starts again from zero after it, so it is skipped
+option noopiter
 * The levels come from the sources themselves: each transient runs its own
 * operating point, so none is run before the first
 let vsup = @vsupply[dc]
@@ -55,9 +63,7 @@ set v90 = "$&v90"
 * ------------------------------------------------------------------------------
 * Probe of code (0, 0)
 * ------------------------------------------------------------------------------
-* 30 ns at a 200 ps cap holds three periods of the slowest corner. A sensitive
-* cell counts as five nominal ones until r is measured; a (7, 0) code slower
-* than that outruns its window and is run again in one three times as long.
+* 30 ns at a 200 ps cap holds three periods of the slowest corner.
 save clk
 tran 200p 30n 0 200p
 meas tran t_first when v(clk)=$v90 rise=$first
@@ -65,7 +71,10 @@ meas tran t_last  when v(clk)=$v90 rise=$last
 let p = (t_last - t_first) / $measured
 set period0 = "$&p"
 set simulated = 30
-set ratio = 5
+set ratio = 6
+set reference = "$&p"
+set delays_ref = 9.5
+set spare = 1
 destroy all
 
 * ------------------------------------------------------------------------------
@@ -87,12 +96,12 @@ foreach len 0 7
     let b = floor($sens / 4) * $vsup
     alter vsen2 dc = $&b
 
-    * Window in (0, 0) periods: 9.5 cell delays at Length 0, two more per
-    * Length code, each sensitive cell as two
+    * Window from a measured period
     let active = 4 + $len
-    let sensitive = 2 * min($sens, active)
-    let delays = 1.5 + 2 * active + ($ratio - 1) * sensitive
-    let window = 0.2e-9 + ($settle + $measured + 1) * $period0 * delays / 9.5
+    let sensitive = min($sens, active)
+    let delays = 1.5 + 2 * active + 2 * ($ratio - 1) * sensitive
+    let estimate = $reference * delays / $delays_ref
+    let window = 0.2e-9 + ($settle + $measured + $spare) * estimate
     let cap = $period0 / $div
     save clk
     tran $&cap $&window 0 $&cap
@@ -134,15 +143,22 @@ foreach len 0 7
 
     * Delay ratio r from (7, 0), 1.5 + 8 r delays against 9.5 at (0, 0)
     let p = (t_last - t_first) / $measured
+    set reference = "$&p"
+    set spare = 0.85
     if $len = 0
       if $sens = 0
         set period00 = "$&p"
       end
       if $sens = 7
-        let r = 1.1 * (9.5 * p / $period00 - 1.5) / 8
+        let r = (9.5 * p / $period00 - 1.5) / 8
         set ratio = "$&r"
+        set reference = "$period00"
+        let delays = 9.5
+        set spare = 1
       end
     end
+    let x = delays
+    set delays_ref = "$&x"
     destroy all
   end
 end

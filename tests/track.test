@@ -121,6 +121,43 @@ foreach {name path tro pattern} {
 }
 
 # ------------------------------------------------------------------------------
+# Probes from the sweep table
+# ------------------------------------------------------------------------------
+test probes-read {probe periods by condition and the netlist checksum} -body {
+    lassign [track::read_probes [case sweep.csv]] sum probes
+    list [string length $sum] $probes
+} -result {64 {{tt 1.20 27} 4.71915 {ss 1.08 125} 7.72993}}
+
+test probes-same-circuit {a netlist that holds the swept circuit takes the table's probes} -body {
+    track::probes [case sweep.csv] [case run_tro.spice] [case swept_tro.spice]
+} -result {{tt 1.20 27} 4.71915 {ss 1.08 125} 7.72993}
+
+test probes-other-circuit {a netlist with another circuit probes} -body {
+    track::probes [case sweep.csv] [case other_tro.spice] [case swept_tro.spice]
+} -result {}
+
+test probes-other-extracted {an extracted netlist that the table does not name probes} -body {
+    track::probes [case sweep.csv] [case other_tro.spice] [case other_tro.spice]
+} -result {}
+
+test probes-no-extracted {no extracted netlist probes} -body {
+    track::probes [case sweep.csv] [case run_tro.spice] [case gone_tro.spice]
+} -result {}
+
+foreach {name file pattern} {
+    no-sum     sweep_no_sum.csv    {sweep table * has no netlist checksum}
+    two        sweep_two.csv       {sweep table * gives two probe periods at tt 1.20 27}
+    garbled    sweep_garbled.csv   {sweep table *: cannot read row 'tt,1.20,27,3,7,76.2532,13.11420,4.7e-9,*'}
+    no-column  sweep_no_column.csv {sweep table * has no probe_period_ns column}
+    short-row  sweep_short_row.csv {sweep table *: row '*' has 7 fields, not 13}
+    missing    sweep_gone.csv      {sweep table not found: *sweep_gone.csv}
+} {
+    test probes-$name "a sweep table case fails: $name" -body {
+        failure {track::read_probes [case $file]}
+    } -match glob -result $pattern
+}
+
+# ------------------------------------------------------------------------------
 # The bench as a command
 # ------------------------------------------------------------------------------
 test settings-no-temp {the bench needs the corner's temperature} -body {

@@ -65,6 +65,11 @@ foreach {name pattern} {
     } -result $pattern
 }
 
+test figures-given {a log of a deck given its probe has no coarse period} -body {
+    list [format %.3f [dict get [trofreq::figures [case given] 1.2 205 1] f_tro_mhz]] \
+        [failure {trofreq::figures [case given] 1.2 205}]
+} -result {85.384 {measure coarse_period missing from the ngspice log}}
+
 test figures-other-div {a log read with another cap division fails} -body {
     failure {trofreq::figures [case good] 1.2 200}
 } -match glob -result {the TRO run's cap * is not the probe period * over 200}
@@ -85,6 +90,15 @@ test deck-cap {the cap is the probe period over cap_div, or over -div} -body {
         [regexp -all {let x = \$probe / 800\n} [trofreq::deck [settings 7 7 -div 800]]] \
         [regexp -all {\$probe / 205} [trofreq::deck [settings 7 7 -div 800]]]
 } -result {1 1 0}
+
+test deck-given-probe {a deck given its probe runs only the code, at the probe's cap} -body {
+    set given [trofreq::deck [settings 7 7 -probe 4.71915]]
+    set probed [trofreq::deck [settings 7 7]]
+    list [regexp -all {\ntran } $given] [regexp -all {\ntran } $probed] \
+        [regexp {\nset probe = "4.71915e-9"\n} $given] \
+        [regexp -all {let x = \$probe / 205\n} $given] \
+        [regexp {coarse_period} $given] [regexp {echo "coarse_period = \$coarse"} $probed]
+} -result {1 3 1 1 0 1}
 
 test deck-models {the deck loads the corner section, temperature and supply} -body {
     set deck [trofreq::deck [settings 0 0]]
@@ -107,6 +121,8 @@ foreach {name extra pattern} {
     length   {-length 8}       {length must be a code from 0 to 7, not '8'*}
     vdd      {-vdd 1.2V}       {vdd must be a number, not '1.2V'*}
     div      {-div 0}          {div must be a positive integer, not '0'*}
+    probe    {-probe 4.7e-9}   {probe must be a period in ns such as 4.71915, not '4.7e-9'*}
+    zero     {-probe 0.0}      {probe must be a period in ns such as 4.71915, not '0.0'*}
     netlist  {-netlist none.spice} {TRO netlist not found: none.spice*}
     option   {-step 1}         {unknown option -step*}
 } {

@@ -65,7 +65,7 @@ proc trofreq::settings {arguments} {
     variable processes
 
     set settings [dict create corner "" process "" vdd "" temp "" dir "" header "" \
-        netlist "" length "" sensitivity "" div ""]
+        netlist "" length "" sensitivity "" div "" probe ""]
     foreach {key name} {corner CORNER process PROCESS vdd VDD temp TEMP dir DIR
                         header HEADER netlist NETLIST} {
         if {[info exists ::env(SIGNOFF_$name)]} {
@@ -89,6 +89,12 @@ proc trofreq::settings {arguments} {
     set div [dict get $settings div]
     if {![string is integer -strict $div] || $div < 1} {
         error "div must be a positive integer, not '$div' (-div)"
+    }
+    # -probe gives the (0, 0) period in ns that a sweep of the same netlist
+    # found at this condition, written as the probe prints it
+    set probe [dict get $settings probe]
+    if {$probe ne "" && (![regexp {^[0-9]+\.[0-9]+$} $probe] || $probe <= 0)} {
+        error "probe must be a period in ns such as 4.71915, not '$probe' (-probe)"
     }
     if {[dict get $settings netlist] eq ""} {
         dict set settings netlist [file join $root build signoff tro netlists tro.spice]
@@ -170,6 +176,10 @@ proc trofreq::circuit_lines {settings} {
 
     set lines [spice::model_lines $settings]
     lappend lines {*}[spice::solver_lines]
+
+    # Plain Newton never finds the EN-low operating point, and gmin stepping
+    # starts again from zero after it, so it is skipped
+    lappend lines ".option noopiter"
     lappend lines ".include \"[file normalize [dict get $settings netlist]]\"" ""
     lappend lines "vsupply vdd  0 {vdd}" "vground vss  0 0"
     lappend lines "ven     en   0 pwl(0 0 ${start}n 0 [expr {$start + 0.02}]n {vdd})"
@@ -215,6 +225,21 @@ proc trofreq::probe_lines {} {
     return $lines
 }
 
+# Control lines that set the probe's period PROBE in ns in place of the two
+# probe runs. The string is the one that the probe run would have set, so
+# the cap and the window come out the same.
+proc trofreq::given_probe_lines {probe} {
+    set lines [list ".control"]
+    lappend lines "let x = @vsupply\[dc\]" "set supply = \"\$&x\""
+    foreach level {10 50 90} {
+        lappend lines "let x = 0.$level * @vsupply\[dc\]" "set v$level = \"\$&x\""
+    }
+    lappend lines "set simulated = 0" ""
+    lappend lines "* Probe of code (0, 0) from the sweep table"
+    lappend lines "set probe = \"${probe}e-9\"" ""
+    return $lines
+}
+
 # Control lines of one code's run from rest at the cap $probe / CAP_DIV,
 # retried once at three times its window; the crossings are tfirst, tlast,
 # thigh and tlow, and $retries is 1 when the retry ran
@@ -247,9 +272,14 @@ proc trofreq::deck {settings} {
     set length [dict get $settings length]
     set sensitivity [dict get $settings sensitivity]
 
+    set probe [dict get $settings probe]
     set lines [list "TRO at Length $length, Sensitivity $sensitivity, accurate step"]
     lappend lines {*}[circuit_lines $settings]
-    lappend lines {*}[probe_lines]
+    if {$probe eq ""} {
+        lappend lines {*}[probe_lines]
+    } else {
+        lappend lines {*}[given_probe_lines $probe]
+    }
 
     # The code's run at the one cap of this condition
     lappend lines {*}[code_lines $length $sensitivity [dict get $settings div]]
@@ -265,6 +295,9 @@ proc trofreq::deck {settings} {
         retries       $retries
         simulated     $simulated
     } {
+        if {$name ni [names [expr {$probe ne ""}]]} {
+            continue
+        }
         lappend lines "echo \"$name = $value\""
     }
     lappend lines "quit" ".endc" ".end"
@@ -274,21 +307,32 @@ proc trofreq::deck {settings} {
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-proc trofreq::names {} {
-    return {supply coarse_period probe_period cap t_first t_last t_high t_low retries simulated}
+# Names that a deck prints; one given its probe prints no coarse period
+proc trofreq::names {{given 0}} {
+    set names {supply probe_period cap t_first t_last t_high t_low retries simulated}
+    if {!$given} {
+        lappend names coarse_period
+    }
+    return $names
 }
 
-# Frequency and run figures from the log of one deck
-proc trofreq::figures {text vdd cap_div} {
+# Frequency and run figures from the log of one deck, GIVEN 1 when the deck
+# was given its probe
+proc trofreq::figures {text vdd cap_div {given 0}} {
     variable measured
 
-    set values [spice::measures $text [names]]
-    spice::require $values [names] "the TRO run"
+    set names [names $given]
+    set values [spice::measures $text $names]
+    spice::require $values $names "the TRO run"
     set supply [dict get $values supply]
     if {abs($supply - $vdd) > 1e-3} {
         error "supply in the TRO run is $supply V, not the $vdd V asked for"
     }
-    foreach name {coarse_period probe_period cap t_first t_last t_high t_low} {
+    set positive {probe_period cap t_first t_last t_high t_low}
+    if {!$given} {
+        lappend positive coarse_period
+    }
+    foreach name $positive {
         if {[dict get $values $name] <= 0} {
             error "the TRO run gives $name = [dict get $values $name]; CLK did not cross its levels in the window"
         }
@@ -314,7 +358,8 @@ proc trofreq::figures {text vdd cap_div} {
 
 proc trofreq::run {settings} {
     set text [spice::simulate [dict get $settings dir] tro [deck $settings]]
-    return [figures $text [dict get $settings vdd] [dict get $settings div]]
+    return [figures $text [dict get $settings vdd] [dict get $settings div] \
+        [expr {[dict get $settings probe] ne ""}]]
 }
 
 proc trofreq::report {settings result} {

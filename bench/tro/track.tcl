@@ -4,11 +4,12 @@
 # Run by signoff once a corner (command bench, cell tro), or by hand on the
 # netlist that signoff writes:
 #     tclsh bench/tro/track.tcl -corner ss -temp 125 [-codes FILE] [-table FILE]
+#         [-probes FILE] [-extracted FILE]
 #
 # Each run's header is signoff's with the supply line set to that run's
 # supply, because signoff's header fixes the corner's own supply.
 
-foreach part {frequency.tcl ../path/table.tcl ../../calibration/model.tcl} {
+foreach part {frequency.tcl ../path/table.tcl ../../calibration/model.tcl ../digest.tcl} {
     source [file join [file dirname [file normalize [info script]]] {*}[file split $part]]
 }
 
@@ -23,7 +24,9 @@ namespace eval track {
 proc track::settings {arguments} {
     variable root
     set settings [dict create corner "" process "" vdd 1.20 temp "" dir "" header "" netlist "" \
-        codes [file join $root calibration codes.tcl] table $::table::file]
+        codes [file join $root calibration codes.tcl] table $::table::file \
+        probes [file join $root bench path tro_codes.csv] \
+        extracted [file join $root build signoff tro netlists tro.spice]]
     foreach {key name} {corner CORNER process PROCESS temp TEMP dir DIR header HEADER netlist NETLIST} {
         if {[info exists ::env(SIGNOFF_$name)]} {
             dict set settings $key $::env(SIGNOFF_$name)
@@ -54,6 +57,85 @@ proc track::code {path corner} {
         error "code table $path: the code of corner $corner is '$code', not two codes from 0 to 7"
     }
     return $code
+}
+
+# ------------------------------------------------------------------------------
+# Probes
+# ------------------------------------------------------------------------------
+# The TRO sweep (bench/path/tro_codes.csv) ran the probe of code (0, 0) at
+# every condition on the netlist that its checksum names. A track run on the
+# same circuit takes that probe period, printed as the probe prints it, and
+# skips its own two probe runs; on any other netlist it probes.
+
+# Probe periods in ns by table::key from a sweep CSV, and the netlist
+# checksum of its header
+proc track::read_probes {path} {
+    if {![file isfile $path]} {
+        error "sweep table not found: $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+
+    set sum ""
+    foreach line [lsearch -all -inline -glob $lines #*] {
+        regexp {^# sha256 ([0-9a-f]{64}) netlist$} $line - sum
+    }
+    if {$sum eq ""} {
+        error "sweep table $path has no netlist checksum"
+    }
+    set lines [lsearch -all -inline -not -glob $lines #*]
+    set columns [split [lindex $lines 0] ,]
+    foreach name {process vdd_v temp_c probe_period_ns} {
+        if {$name ni $columns} {
+            error "sweep table $path has no $name column"
+        }
+    }
+    set probes [dict create]
+    foreach line [lrange $lines 1 end] {
+        set values [split $line ,]
+        if {[llength $values] != [llength $columns]} {
+            error "sweep table $path: row '$line' has [llength $values] fields, not [llength $columns]"
+        }
+        set row [dict create]
+        foreach name $columns value $values {
+            dict set row $name $value
+        }
+        set probe [dict get $row probe_period_ns]
+        if {![regexp {^[0-9]+\.[0-9]+$} $probe] || $probe <= 0
+            || [catch {table::key [dict get $row process] [dict get $row vdd_v] [dict get $row temp_c]} key]} {
+            error "sweep table $path: cannot read row '$line'"
+        }
+        if {[dict exists $probes $key] && [dict get $probes $key] ne $probe} {
+            error "sweep table $path gives two probe periods at $key"
+        }
+        dict set probes $key $probe
+    }
+    return [list $sum $probes]
+}
+
+# Lines of a netlist that carry the circuit, without comments and blanks
+proc track::circuit {path} {
+    if {![file isfile $path]} {
+        error "netlist not found: $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [lsearch -all -inline -not -regexp $lines {^\s*(\*.*)?$}]
+}
+
+# Probe periods of the sweep table when NETLIST holds the circuit that the
+# table was swept on (the file EXTRACTED, by its checksum), or none
+proc track::probes {table netlist extracted} {
+    lassign [read_probes $table] sum probes
+    if {![file isfile $extracted] || [digest::file $extracted] ne $sum} {
+        return {}
+    }
+    if {[circuit $netlist] ne [circuit $extracted]} {
+        return {}
+    }
+    return $probes
 }
 
 # Header text with its one supply parameter set to VDD
@@ -117,6 +199,13 @@ proc track::main {arguments} {
     }
     file mkdir [dict get $settings dir]
     puts "Track bench at corner $corner ($process), $temp C, Length $length, Sensitivity $sensitivity"
+    set probes [probes [dict get $settings probes] [dict get $settings netlist] \
+        [dict get $settings extracted]]
+    if {[dict size $probes]} {
+        puts "probe periods from [dict get $settings probes]"
+    } else {
+        puts "probe periods from probe runs: the sweep table was run on another netlist"
+    }
     set f_path [dict create]
     set f_tro [dict create]
     foreach vdd $::table::supplies {
@@ -127,6 +216,12 @@ proc track::main {arguments} {
         dict set f_path $vdd [dict get $rows $key f_path_mhz]
         set run [list -process $process -vdd $vdd -temp $temp -length $length \
             -sensitivity $sensitivity -netlist [dict get $settings netlist]]
+        if {[dict size $probes]} {
+            if {![dict exists $probes $key]} {
+                error "sweep table: no probe period at $key"
+            }
+            lappend run -probe [dict get $probes $key]
+        }
         set name [string map {. p} [format %.2f $vdd]]
         set dir [file join [dict get $settings dir] v$name]
         file mkdir $dir

@@ -1,0 +1,4 @@
+[[spec]]
+name   = "span"
+figure = "span.span"
+max    = 2.0

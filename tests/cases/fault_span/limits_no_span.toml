@@ -1,0 +1,4 @@
+[[spec]]
+name   = "startup"
+figure = "startup.periods"
+min    = 2.0

@@ -1,0 +1,7 @@
+[[spec]]
+name   = "span"
+min    = 2.0
+
+[[spec]]
+name   = "span"
+min    = 2.1
