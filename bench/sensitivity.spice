@@ -62,15 +62,22 @@ let v90 = 0.9 * $vsup
 set v10 = "$&v10"
 set v90 = "$&v90"
 
-* Probe: code (0, 0) for 30 ns at a 200 ps cap, three periods of the slowest
-* corner, gives the period that sets the step cap and the first window.
+* Probe: code (0, 0) at a 200 ps cap, for 30 ns below 1.15 V and 20 ns at
+* 1.2 V and above. Its third 90 % rise fell at 20.2 ns at ss, 1.08 V, 125 C
+* and by 12.9 ns at the 1.2 V corners (CI run at 7725f70); the slowest probe
+* at 1.2 V, ss at 125 C, is 28 % longer than tt's in the TRO sweep. Any
+* window of 20 ns or more starts the transient with the same step, so the
+* period does not depend on it.
+let x = 30e-9 - 10e-9 * ($vsup gt 1.15)
+set probe_window = "$&x"
 save clk
-tran 200p 30n 0 200p
+tran 200p $probe_window 0 200p
 meas tran t_first when v(clk)=$v90 rise=$first
 meas tran t_last  when v(clk)=$v90 rise=$last
 let p = (t_last - t_first) / $measured
 set period0 = "$&p"
-set simulated = 30
+let x = 1e9 * $probe_window
+set simulated = "$&x"
 set ratio = 2.5
 set reference = "$&p"
 set delays_ref = 9.5

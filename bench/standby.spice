@@ -21,9 +21,6 @@ cload   clk vss 30f
 
 .control
 set num_threads=1
-* Plain Newton never finds the EN-low operating point of the extracted TRO,
-* and gmin stepping starts again from zero after it, so it is skipped
-option noopiter
 op
 let i00 = -1e9 * i(vsupply)
 let vsup = v(vdd)

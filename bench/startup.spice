@@ -44,14 +44,18 @@ let v90 = 0.9 * $vsup
 set v10 = "$&v10"
 set v90 = "$&v90"
 
-* Probe of Length 0 for 30 ns at a 200 ps cap
+* Probe of Length 0 at a 200 ps cap, for 30 ns below 1.15 V and 20 ns at
+* 1.2 V and above, as in the length bench
+let x = 30e-9 - 10e-9 * ($vsup gt 1.15)
+set probe_window = "$&x"
 save clk
-tran 200p 30n 0 200p
+tran 200p $probe_window 0 200p
 meas tran t_first when v(clk)=$v90 rise=2
 meas tran t_last  when v(clk)=$v90 rise=3
 let p = t_last - t_first
 set period0 = "$&p"
-set simulated = 30
+let x = 1e9 * $probe_window
+set simulated = "$&x"
 destroy all
 
 foreach len 0 7
