@@ -34,7 +34,7 @@ The document "Nonaring design review, release 1 plan" records the faults found i
      - high
      - The patch narrows all four devices of that tri-state to 0.15 um, and the catch is shown on the schematic at every corner first.
      - The ``undersized_tristate`` fault entry.
-     - not built yet
+     - replaced by DR-12: on the schematic this fault left the span at 2.290 to 2.367 and was not caught, so the entry undersizes the sensitive tri-state instead; it is judged on the span row (from commit 7725f70 again) and caught at every corner (Nonaring cell sheet, section 7.4)
    * - DR-4
      - The span at Sensitivity 7 is (9.5 + 14r) / (1.5 + 8r), which falls below 2 for r above 3.25.
      - high
@@ -100,8 +100,8 @@ The document's second part, written after the first cells, adds findings DR-8 to
      - The turn-stage fault of the first plan (all four devices of R4's nominal D1 tri-state at 0.15 um) leaves the span near 2.3, so its fault entry could not fail the span row.
      - high
      - The fault undersizes the two input devices of the sensitive tri-state to 0.15 um (Nonaring architecture, section 9.3), which lowers the span at Sensitivity 7; the design is not changed to help the catch.
-     - The fault study on the TRO schematic at every corner (Nonaring cell sheet, section 7.4) and the ``undersized_tristate`` fault entry of ``signoff run``, judged on ``delay_ratio`` from commit ab331b8 (DR-13).
-     - built: on the schematic the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The patch now changes the layout as well as the netlist, and on the extracted TRO the span at Sensitivity 7 falls to 1.927 to 1.953 (caught at every corner, Nonaring cell sheet, section 7.4). On the delay-ratio row the same patch gives 5.208 at ff and no value at the other four corners, where the sensitive ring is too slow for the bench's window; both fail the row.
+     - The fault study on the TRO schematic at every corner (Nonaring cell sheet, section 7.4) and the ``undersized_tristate`` fault entry of ``signoff run``, judged on the span row (on ``delay_ratio`` from commit ab331b8 to commit fc86a24, DR-13), with its spans printed beside the clean ones by ``tclsh bench/tro/fault_span.tcl`` in every CI run.
+     - built: on the schematic the first plan's fault left the span at 2.290 to 2.367 (not caught), the plan's fault brought the span at Sensitivity 7 to 1.932 to 1.954 (caught at every corner), and all four devices of the sensitive tri-state at 0.15 um brought it to 1.935 to 1.966 (caught). The patch now changes the layout as well as the netlist, and on the extracted TRO the span at Sensitivity 7 falls to 1.927 to 1.953 (caught at every corner, Nonaring cell sheet, section 7.4). In the CI runs at commits 7725f70 and 8ed22a3 the span at Sensitivity 7 fell to 1.9268 (ss) to 1.9531 (ff) under the fault, 2.35 to 3.66 % below the row, against 2.3084 to 2.3404 clean.
 
 Every finding not built yet has a row in ``signoff/pending``.
 
@@ -122,7 +122,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - ``bench/span.spice`` runs the four codes (Length 0 and 7 at Sensitivity 0 and 7) with the windows, step cap and crossings of the length bench, whose ``min_step_pct`` stays; the fault runs the span bench only.
      - The span bench and the ``undersized_tristate`` fault entry in ``signoff run``, and the timed CI run on two cores with the extracted TRO (section 4).
-     - built: in the CI run at commit 59b0cd5 on two cores the fault's span runs took 743 core-seconds (five runs of four codes) against 2,222 for the length runs it made at commit 77e553d, and the whole run took 2,195 s (36.6 minutes, section 4). With the track and jitter runs CI passed 60 minutes (commit 6d76fca, section 4), so from commit ab331b8 the fault is judged on ``delay_ratio``, the row whose upper bound keeps the span at Sensitivity 7 above 2 (DR-4): the ring bench at five corners in place of a rebuilt span bench, a departure from the plan's section 9.3, which names the span row (Nonaring cell sheet, section 7.4)
+     - built: in the CI run at commit 59b0cd5 on two cores the fault's span runs took 743 core-seconds (five runs of four codes) against 2,222 for the length runs it made at commit 77e553d, and the whole run took 2,195 s (36.6 minutes, section 4). With the track and jitter runs CI passed 60 minutes (commit 6d76fca, section 4), so from commit ab331b8 to commit fc86a24 the fault was judged on ``delay_ratio``, a departure from the plan's section 9.3. From commit 7725f70 it is judged on the span row again, first among the fault entries so that its five span runs on one core run beside the other faults; its part of the fault stage took 472 s at commit 7725f70 and 411 s at commit 8ed22a3, whose span bench needs no retry at ss (section 4.4)
    * - DR-14
      - The short form caps the step at T0 / 25 and reads absolute frequencies 2 to 6.5 % low, so a track or calibration figure taken so could pass a TRO that crosses its path.
      - high
@@ -571,3 +571,82 @@ The TRO benches of the CI run at commit 59b0cd5 are listed below as in section 4
      - 743 (2222 for the length runs)
 
 At ss the fault's (7, 0) window (Sensitivity 7, Length 0) was too short for the undersized cell and was run once more at three times its length (``retry70`` in its log), which the 637 ns show. The spec took 1634 s and the faults 504 s of the run's 2195 s (36.6 minutes), within the 40 minute design budget, so ``nonaring:budget:ci_time`` is removed from ``signoff/pending``. No cut was tried in this run: the benches already take one settling and one measured period, and running the codes of one Sensitivity in one transient, with EN low across each step, was not tried. The 25 track runs at the accurate step (DR-17) are not built, and their cost is not in these figures.
+
+4.4 Cost of a CI run with the span fault
+----------------------------------------
+
+With the ``undersized_tristate`` fault judged on the span row again, ``.ci/run`` was run on a clean clone at commit 7725f70, before the cuts below, and at commit 8ed22a3, after them, each with ``taskset -c 0,1 env CI=true HOME=<empty> bash .ci/run`` beside a copy of the shared folder. Other cores of the machine were busy in both: at 7725f70 with single benches run by hand on up to four cores and two jitter studies on two more, at 8ed22a3 with the two jitter studies alone. A core is slower when the others run, so the two runs are not equally loaded, and neither is the idle machine of the run at commit fc86a24 (1,947 s without the span fault). The seconds of a bench run are those from the birth to the last write of its ngspice log (``run.log``, or ``command.log`` for a command bench), summed over its corners; a fault's are those of its folder's first and last file. The table gives where the time goes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 7725f70
+     - 8ed22a3
+   * - tests, build and ``make check``, before signoff (wall)
+     - 33 s, 39 s
+     - 27 s, 38 s
+   * - drc, lvs, pex (signoff's own times, beside the spec)
+     - 207 s, 15 s, 15 s
+     - 97 s, 8 s, 8 s
+   * - span, tt / ss / ff / sf / fs (core-seconds)
+     - 179 / 176 / 151 / 145 / 66 (717)
+     - 80 / 80 / 76 / 73 / 71 (380)
+   * - length
+     - 200 / 211 / 195 / 218 / 186 (1,010)
+     - 167 / 166 / 169 / 190 / 177 (869)
+   * - sensitivity
+     - 132 / 145 / 146 / 159 / 144 (726)
+     - 111 / 120 / 121 / 133 / 121 (606)
+   * - startup
+     - 34 / 33 / 39 / 48 / 39 (193)
+     - 31 / 27 / 34 / 33 / 32 (157)
+   * - current
+     - 14 / 13 / 16 / 20 / 15 (78)
+     - 10 / 10 / 11 / 12 / 10 (53)
+   * - standby
+     - 8 / 20 / 9 / 9 / 7 (53)
+     - 5 / 18 / 5 / 5 / 6 (39)
+   * - mc, 30 samples at tt
+     - 12 to 28 a sample (457)
+     - 10 to 18 a sample (378)
+   * - track, five supplies a corner
+     - 316 / 333 / 305 / 307 / 307 (1,568)
+     - 203 / 209 / 185 / 191 / 190 (978)
+   * - jitter, nine periods at tt
+     - 443
+     - 418
+   * - cell benches (tristate, ring, pair, pair_select, strip, decoder, buffer)
+     - 168
+     - 162
+   * - spec stage (signoff's time, wall)
+     - 2,738 s (5,413 core-seconds)
+     - 2,083 s (4,040 core-seconds)
+   * - ``undersized_tristate``: copy, build, extraction and five span runs
+     - 472 s (span runs 90 / 113 / 88 / 82 / 89)
+     - 411 s (span runs 104 / 73 / 107 / 57 / 59)
+   * - the other five faults, their times summed
+     - 153 s
+     - 241 s
+   * - fault stage (signoff's time, wall)
+     - 559 s
+     - 412 s
+   * - path table point, one core
+     - 330 s, beside the spec stage
+     - 284 s, in the fault stage
+   * - path depth and code table checks
+     - under 1 s
+     - under 1 s
+   * - whole run
+     - 3,370 s (56.2 minutes)
+     - 2,560 s (42.7 minutes)
+
+The cuts between the two runs keep every code, corner, row, fault, mismatch sample and jitter period, and every figure that signoff records is the same to its last digit except the standby currents and the mismatch figure, which moved by at most 2.5e-5 and 7e-6 of their values (Nonaring cell sheet, section 7.2). They are:
+
+* The track bench takes the probe period of code (0, 0) from the TRO sweep of the same netlist and runs the code alone, two transients fewer in each of its 25 runs; at tt, 1.08 V the simulated time fell from 108.4 to 56.3 ns with the same frequencies to every printed digit (Nonaring TRO calibration, section 7).
+* The windows of the length, sensitivity and span benches follow the period measured at the code before, scaled by the cell model; the length bench at tt simulates 551 ns instead of 615 and the sensitivity bench 382 instead of 398, with the same frequencies. The probes of these benches and of the startup bench run 20 ns instead of 30 at 1.2 V and above, and the mc window ends at 33.2 ns instead of 36.2.
+* The TRO decks skip ngspice's plain Newton try, which failed at every operating point seen and cost 101 of its 341 iterations.
+* The span bench counts a sensitive cell as six nominal ones in its first Sensitivity 7 window, so the fault's span run at ss needs no retry (73 s against 113 s).
+* ``undersized_tristate`` is the first fault entry, so its span runs start with the fault stage, and the path table's point runs in that stage on the core that the other faults leave idle, not beside the spec stage.
+
+Three other cuts were weighed and not made. Stepping the codes of the length and sensitivity benches inside one transient with EN-low gaps saves each code's operating point, now 240 Newton iterations, but each gap must last until the longest loop has settled, about half a period of the code before it, which at the short form's cap of T0 / 25 and the 6.8 iterations a time point that the span bench shows (ngspice's ``rusage``, tt) costs about as much; it would also start each code from the end of a gap instead of its operating point, which moves the figures. The span bench's four codes and the sensitivity bench's two Length 7 end codes are run again by the length bench at the same cap, about a quarter of those three benches' runs, but signoff runs each bench on its own and holds each row to its own bench's print, so sharing them would need a cache between benches. A faster solver cannot help much, because the span bench at tt spends 58.7 of its 67.3 s loading the PSP devices and 7 s in factor and solve, as the KLU trial of section 4.1 found.

@@ -145,12 +145,12 @@ test probes-no-extracted {no extracted netlist probes} -body {
 } -result {}
 
 foreach {name file pattern} {
-    no-sum     sweep_no_sum.csv    {sweep table * has no netlist checksum}
-    two        sweep_two.csv       {sweep table * gives two probe periods at tt 1.20 27}
-    garbled    sweep_garbled.csv   {sweep table *: cannot read row 'tt,1.20,27,3,7,76.2532,13.11420,4.7e-9,*'}
-    no-column  sweep_no_column.csv {sweep table * has no probe_period_ns column}
-    short-row  sweep_short_row.csv {sweep table *: row '*' has 7 fields, not 13}
-    missing    sweep_gone.csv      {sweep table not found: *sweep_gone.csv}
+    no-sum     sweep_no_sum.csv    {TRO figures: no netlist checksum in *sweep_no_sum.csv}
+    two        sweep_two.csv       {TRO figures: two probe periods at tt 1.20 27 in *}
+    garbled    sweep_garbled.csv   {TRO figures: cannot read row 'tt,1.20,27,3,7,76.2532,13.11420,4.7e-9,*' in *}
+    no-column  sweep_no_column.csv {TRO figures: no probe_period_ns column in *}
+    short-row  sweep_short_row.csv {TRO figures: row '*' has 7 fields, not 13}
+    missing    sweep_gone.csv      {TRO figures not found: *sweep_gone.csv}
 } {
     test probes-$name "a sweep table case fails: $name" -body {
         failure {track::read_probes [case $file]}

@@ -23,9 +23,9 @@ namespace eval depth {
 # ------------------------------------------------------------------------------
 # TRO figures
 # ------------------------------------------------------------------------------
-# f_tro by "process vdd temp length sensitivity" from a sweep CSV, and the
-# netlist checksum of its header
-proc depth::read_tro {path} {
+# Netlist checksum of a sweep CSV's header ("" without one) and its rows as
+# dicts by column; COLUMNS must all be present
+proc depth::read_sweep {path columns} {
     if {![file isfile $path]} {
         error "TRO figures not found: $path"
     }
@@ -38,22 +38,34 @@ proc depth::read_tro {path} {
         regexp {^# sha256 ([0-9a-f]{64}) netlist$} $line - sum
     }
     set lines [lsearch -all -inline -not -glob $lines #*]
-    set columns [split [lindex $lines 0] ,]
-    foreach name {process vdd_v temp_c length sensitivity f_tro_mhz} {
-        if {$name ni $columns} {
+    set names [split [lindex $lines 0] ,]
+    foreach name $columns {
+        if {$name ni $names} {
             error "TRO figures: no $name column in $path"
         }
     }
-    set found [dict create]
+    set rows {}
     foreach line [lrange $lines 1 end] {
         set values [split $line ,]
-        if {[llength $values] != [llength $columns]} {
-            error "TRO figures: row '$line' has [llength $values] fields, not [llength $columns]"
+        if {[llength $values] != [llength $names]} {
+            error "TRO figures: row '$line' has [llength $values] fields, not [llength $names]"
         }
         set row [dict create]
-        foreach name $columns value $values {
+        foreach name $names value $values {
             dict set row $name $value
         }
+        lappend rows $row
+    }
+    return [list $sum $rows]
+}
+
+# f_tro by "process vdd temp length sensitivity" from a sweep CSV, and the
+# netlist checksum of its header
+proc depth::read_tro {path} {
+    lassign [read_sweep $path {process vdd_v temp_c length sensitivity f_tro_mhz}] sum rows
+    set found [dict create]
+    foreach row $rows {
+        set line [join [dict values $row] ,]
         foreach name {vdd_v temp_c length sensitivity f_tro_mhz} {
             if {![regexp {^[-+]?[0-9]+(\.[0-9]+)?$} [dict get $row $name]]} {
                 error "TRO figures: cannot read row '$line'"

@@ -9,7 +9,7 @@
 # Each run's header is signoff's with the supply line set to that run's
 # supply, because signoff's header fixes the corner's own supply.
 
-foreach part {frequency.tcl ../path/table.tcl ../../calibration/model.tcl ../digest.tcl} {
+foreach part {frequency.tcl ../path/depth.tcl ../../calibration/model.tcl} {
     source [file join [file dirname [file normalize [info script]]] {*}[file split $part]]
 }
 
@@ -70,44 +70,19 @@ proc track::code {path corner} {
 # Probe periods in ns by table::key from a sweep CSV, and the netlist
 # checksum of its header
 proc track::read_probes {path} {
-    if {![file isfile $path]} {
-        error "sweep table not found: $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-
-    set sum ""
-    foreach line [lsearch -all -inline -glob $lines #*] {
-        regexp {^# sha256 ([0-9a-f]{64}) netlist$} $line - sum
-    }
+    lassign [depth::read_sweep $path {process vdd_v temp_c probe_period_ns}] sum rows
     if {$sum eq ""} {
-        error "sweep table $path has no netlist checksum"
-    }
-    set lines [lsearch -all -inline -not -glob $lines #*]
-    set columns [split [lindex $lines 0] ,]
-    foreach name {process vdd_v temp_c probe_period_ns} {
-        if {$name ni $columns} {
-            error "sweep table $path has no $name column"
-        }
+        error "TRO figures: no netlist checksum in $path"
     }
     set probes [dict create]
-    foreach line [lrange $lines 1 end] {
-        set values [split $line ,]
-        if {[llength $values] != [llength $columns]} {
-            error "sweep table $path: row '$line' has [llength $values] fields, not [llength $columns]"
-        }
-        set row [dict create]
-        foreach name $columns value $values {
-            dict set row $name $value
-        }
+    foreach row $rows {
         set probe [dict get $row probe_period_ns]
         if {![regexp {^[0-9]+\.[0-9]+$} $probe] || $probe <= 0
             || [catch {table::key [dict get $row process] [dict get $row vdd_v] [dict get $row temp_c]} key]} {
-            error "sweep table $path: cannot read row '$line'"
+            error "TRO figures: cannot read row '[join [dict values $row] ,]' in $path"
         }
         if {[dict exists $probes $key] && [dict get $probes $key] ne $probe} {
-            error "sweep table $path gives two probe periods at $key"
+            error "TRO figures: two probe periods at $key in $path"
         }
         dict set probes $key $probe
     }

@@ -59,11 +59,13 @@ Two commands do all the set-up on a fresh machine.
 | `make` | builds every layout from source into `build/`, runs the guard-ring check and runs `signoff run signoff/tro.toml` |
 | `make test` | runs the project's own tests and ends with `N passed, N failed` |
 
-`make build`, `make check`, `make signoff`, `make path` and `make clean` run the parts alone. `make check` runs `checks/guard_ring.py` on every built cell that carries guard rings and fails if any gate lies outside a closed, contacted ring of its type. `make path` checks the committed path table against the checksums of its inputs, runs one of its points again (about three minutes of one core), and checks the path depth against the committed TRO figures, which must come from the netlist that `signoff` extracts. CI runs `.ci/run`, which checks the tools, runs the tests, builds, runs `make check`, signs off with the path table's check beside it, checks the path depth and prints `signoff/pending`.
+`make build`, `make check`, `make signoff`, `make path` and `make clean` run the parts alone. `make check` runs `checks/guard_ring.py` on every built cell that carries guard rings and fails if any gate lies outside a closed, contacted ring of its type. `make path` checks the committed path table against the checksums of its inputs, runs one of its points again (about three minutes of one core), and checks the path depth against the committed TRO figures, which must come from the netlist that `signoff` extracts. CI runs `.ci/run`, which checks the tools, runs the tests, builds, runs `make check`, signs off, runs the path table's check during signoff's fault stage, checks the path depth and the code table, prints the spans of the `undersized_tristate` fault beside the clean ones (`tclsh bench/tro/fault_span.tcl`) and prints `signoff/pending`. The design review table (section 4.4) gives where the time of a CI run goes.
 
 ## 4 Sign-off
 
-The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which holds every row, cell, check, fault and study of the specification not yet built or met. The specification is `signoff/tro.limits.toml`, a locked copy that the project never edits.
+The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which holds every row, cell, check, fault and study of the specification not yet built or met. The specification is the three locked files `signoff/tro.limits.toml`, `signoff/reference.limits.toml` and `signoff/tro_starved.limits.toml`, copies that the project never edits. Only the first has a configuration so far (`signoff/tro.toml`); every row of the other two stands in `signoff/pending`.
+
+Each fault that the specification names is a `[[fault]]` entry of `signoff/tro.toml`, planted by `signoff` in a copy of the project. The `undersized_tristate` fault draws and netlists the sensitive tri-state's input devices at 0.15 um and must fail the span row; the cell sheet (section 7.4) gives its spans at every corner.
 
 ## 5 Layout
 
