@@ -68,6 +68,16 @@ test sources-scale {scale 0 keeps the sources at no amplitude} -body {
     loop::source_lines {f5 nominal} {nominal 1.5e-07} 2e-11 0
 } -result [list "inoise_f5   f5   vss dc 0 trrandom(2 2e-11 0 0 0)"]
 
+test sources-trnoise {trnoise sources take the same sigma and sample time} -body {
+    loop::source_lines {f0 nand f5 nominal} {nominal 1.5e-07 nand 2e-07} 2e-11 1 trnoise
+} -result [list \
+    "inoise_f0   f0   vss dc 0 trnoise(2e-07 2e-11 0 0)" \
+    "inoise_f5   f5   vss dc 0 trnoise(1.5e-07 2e-11 0 0)"]
+
+test sources-noise {a noise source that is neither trrandom nor trnoise fails} -body {
+    failure {loop::source_lines {f5 nominal} {nominal 1e-7} 2e-11 1 trwhite}
+} -result {noise source must be trrandom or trnoise, not 'trwhite'}
+
 foreach {name stages sources sample scale pattern} {
     kind     {f0 nand}    {nominal 1e-7}  2e-11  1  {no noise source sized for stage kind nand (net f0)}
     zero     {f5 nominal} {nominal 0}     2e-11  1  {noise amplitude of stage kind nominal must be a positive number, not '0'}
@@ -244,6 +254,19 @@ test deck-sources {the deck holds one source a loop net, the seed and the cap} -
 } -result [list 17 6 .options\ seed=1 "tran 1e-11 104.2n 0 1e-11" \
     "inoise_r8   r8   vss dc 0 trrandom(2 2e-11 0 1.5e-07 0)"]
 
+test deck-trnoise {-noise trnoise writes trnoise sources and keeps the rest of the deck} -body {
+    set table [sizing::read_table [case sources.tcl]]
+    set held [split [jitter::deck $logged /nowhere/body.spice $table] \n]
+    set ramped [split [jitter::deck [dict replace $logged noise trnoise] /nowhere/body.spice $table] \n]
+    list [llength [lsearch -all $ramped "* trnoise(*"]] [llength [lsearch -all $ramped "* trrandom(*"]] \
+        [lsearch -inline $ramped "inoise_r8 *"] \
+        [expr {[lsearch -all -inline -not $held inoise_*] eq [lsearch -all -inline -not $ramped inoise_*]}]
+} -result [list 17 0 "inoise_r8   r8   vss dc 0 trnoise(1.5e-07 2e-11 0 0)" 1]
+
+test settings-noise {a garbled noise name fails} -body {
+    failure {jitter::settings {-corner tt -vdd 1.2 -temp 27 -noise trnoise2}}
+} -result {noise must be trrandom or trnoise, not 'trnoise2' (-noise)}
+
 test settings-periods {fewer than two periods fail} -body {
     failure {jitter::settings {-corner tt -vdd 1.2 -temp 27 -periods 1}}
 } -result {periods must be an integer of 2 or more, not '1' (-periods)}
@@ -268,6 +291,11 @@ test run-ngspice-fails {the bench exits non-zero when ngspice fails} -body {
     bench -corner tt -vdd 1.2 -temp 27 -table [case sources.tcl] \
         -netlist [case tro_broken.spice] -dir [file join [temporaryDirectory] ngspice_fails]
 } -match glob -result {1 {jitter: ngspice*}}
+
+test run-bad-noise {the bench exits non-zero with an unknown noise source} -body {
+    bench -corner tt -vdd 1.2 -temp 27 -noise white -table [case sources.tcl] \
+        -netlist [case tro_broken.spice] -dir [file join [temporaryDirectory] bad_noise]
+} -result {1 {jitter: noise must be trrandom or trnoise, not 'white' (-noise)}}
 
 test run-no-netlist {the bench exits non-zero without a netlist} -body {
     bench -corner tt -vdd 1.2 -temp 27 -table [case sources.tcl] \

@@ -4,11 +4,14 @@
 # Run by signoff at tt (command bench, cell tro), or by hand on the netlist
 # that signoff writes:
 #     tclsh bench/jitter/jitter.tcl -corner tt -vdd 1.2 -temp 27 [-periods N]
-#         [-scale 0] [-seed N]
+#         [-scale 0] [-seed N] [-noise trnoise]
 #
 # Every loop net carries the Gaussian current source of its stage kind
 # (bench/jitter/sources.tcl). -scale 0 keeps the sources and their steps
 # but injects nothing, which gives the numerical floor at the same step.
+# -noise trnoise swaps the held trrandom sources for trnoise of the same
+# sigma and sample time; ngspice 45 ignores the seed for trnoise, so such a
+# run is never repeated and stays outside CI.
 
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
@@ -48,7 +51,7 @@ proc jitter::settings {arguments} {
 
     set settings [dict create corner "" process "" vdd "" temp "" dir "" header "" netlist "" \
         seed $seed periods $periods settle $settle period_ns $period_ns scale 1 cap $cap \
-        table [file join $root bench jitter sources.tcl]]
+        noise trrandom table [file join $root bench jitter sources.tcl]]
     foreach {key name} {corner CORNER process PROCESS vdd VDD temp TEMP dir DIR header HEADER
                         netlist NETLIST seed SEED} {
         if {[info exists ::env(SIGNOFF_$name)] && $::env(SIGNOFF_$name) ne ""} {
@@ -67,6 +70,9 @@ proc jitter::settings {arguments} {
         if {![model::positive [dict get $settings $key]]} {
             error "$key must be a positive number, not '[dict get $settings $key]' (-$key)"
         }
+    }
+    if {[dict get $settings noise] ni $::loop::noises} {
+        error "noise must be [join $::loop::noises { or }], not '[dict get $settings noise]' (-noise)"
     }
     if {[dict get $settings netlist] eq ""} {
         dict set settings netlist [file join $root build signoff tro netlists tro.spice]
@@ -116,7 +122,7 @@ proc jitter::deck {settings body table {extra {}}} {
     lappend lines {*}[loop::circuit_lines $body $length $sensitivity \
         "pwl(0 0 ${start}n 0 [expr {$start + 0.02}]n {vdd})"] ""
     lappend lines {*}[loop::source_lines [loop::nets $length $sensitivity] \
-        [dict get $table sources] $sample [dict get $settings scale]] ""
+        [dict get $table sources] $sample [dict get $settings scale] [dict get $settings noise]] ""
 
     # The supply is read from its source; the transient runs its own
     # operating point
@@ -217,9 +223,10 @@ proc jitter::main {arguments} {
     set body [file join $dir body.spice]
     loop::write_body [loop::body [dict get $settings netlist]] $body
 
-    puts [format "Jitter bench at %s (%s), %s V, %s C, Length %d, Sensitivity %d, seed %d, noise scale %s" \
+    puts [format "Jitter bench at %s (%s), %s V, %s C, Length %d, Sensitivity %d, seed %d, %s sources at scale %s" \
         [dict get $settings corner] [dict get $settings process] [dict get $settings vdd] \
-        [dict get $settings temp] $length $sensitivity [dict get $settings seed] [dict get $settings scale]]
+        [dict get $settings temp] $length $sensitivity [dict get $settings seed] \
+        [dict get $settings noise] [dict get $settings scale]]
     set started [clock milliseconds]
     set text [spice::simulate $dir jitter [deck $settings $body $table]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

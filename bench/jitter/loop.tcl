@@ -12,7 +12,8 @@ namespace eval loop {
 
     variable cell  tro
     variable ports {en len0 len1 len2 sen0 sen1 sen2 clk vdd vss}
-    variable kinds {nominal sensitive nand}
+    variable kinds  {nominal sensitive nand}
+    variable noises {trrandom trnoise}
 }
 
 # ------------------------------------------------------------------------------
@@ -102,10 +103,17 @@ proc loop::nets {length sensitivity} {
 }
 
 # One Gaussian current source a loop net, from the net to VSS: SOURCES maps a
-# stage kind to its standard deviation in A, held for SAMPLE seconds, and
+# stage kind to its standard deviation in A, drawn every SAMPLE seconds, and
 # SCALE multiplies every amplitude (0 keeps the sources and their steps but
-# injects nothing)
-proc loop::source_lines {stages sources sample {scale 1}} {
+# injects nothing). NOISE is trrandom, which holds each value, or trnoise,
+# which ramps between values. Both have the density 2 sigma^2 SAMPLE well
+# below 1 / (2 SAMPLE). ngspice 45 seeds trnoise from its process id, so a
+# trnoise run cannot be repeated.
+proc loop::source_lines {stages sources sample {scale 1} {noise trrandom}} {
+    variable noises
+    if {$noise ni $noises} {
+        error "noise source must be [join $noises { or }], not '$noise'"
+    }
     if {![model::positive $sample]} {
         error "noise sample time must be a positive number, not '$sample'"
     }
@@ -121,8 +129,14 @@ proc loop::source_lines {stages sources sample {scale 1}} {
         if {![model::positive $sigma]} {
             error "noise amplitude of stage kind $kind must be a positive number, not '$sigma'"
         }
-        lappend lines [format "inoise_%-4s %-4s vss dc 0 trrandom(2 %g 0 %.6g 0)" \
-            $net $net $sample [expr {$scale * $sigma}]]
+        set amplitude [format %.6g [expr {$scale * $sigma}]]
+        set hold [format %g $sample]
+        if {$noise eq "trnoise"} {
+            set function "trnoise($amplitude $hold 0 0)"
+        } else {
+            set function "trrandom(2 $hold 0 $amplitude 0)"
+        }
+        lappend lines [format "inoise_%-4s %-4s vss dc 0 %s" $net $net $function]
     }
     return $lines
 }
