@@ -175,6 +175,49 @@ foreach {name file pattern} {
 }
 
 # ------------------------------------------------------------------------------
+# Match
+# ------------------------------------------------------------------------------
+set matching [sizing::settings {-corner tt -match nominal -window 1}]
+
+test match-cut {the match holds the nominal stage's cut net and sets its seed} -body {
+    set lines [split [sizing::match_deck $matching nominal /nowhere/body.spice 0.62 1.9e-7 1 \
+        {r8 1.19962}] \n]
+    list [lindex $lines 1] [lsearch -all -inline $lines vhold_*] \
+        [expr {"r8" in [dict keys [loop::nets 4 4]]}]
+} -result [list .options\ seed=1 [list "vhold_r8  r8   vss dc 1.19962"] 1]
+
+test match-uncut {a stage without a cut holds no other net} -body {
+    set lines [split [sizing::match_deck [dict replace $matching seed 3] sensitive \
+        /nowhere/body.spice 0.53 1.6e-7 1] \n]
+    list [lindex $lines 1] [llength [lsearch -all $lines vhold_*]] [dict get $sizing::stages sensitive cut]
+} -result [list ".options seed=3" 0 {}]
+
+test match-level {a garbled hold level fails} -body {
+    failure {sizing::circuit_lines $matching nominal /nowhere/body.spice 0.62 {r8 1.2x}}
+} -result {hold level of net r8 must be a number, not '1.2x'}
+
+# The margin is 5 % of 1.2 V, so 60 mV from either rail
+test cut-inside {a cut net just inside the margin passes at either rail} -body {
+    list [sizing::check_cut r8 0.059 1.2] [sizing::check_cut r8 1.141 1.2]
+} -result {{} {}}
+
+foreach {name level pattern} {
+    low     0.061  {cut net r8 sits at 0.061 V, 5.1 % of the supply from a rail, over 5 %}
+    high    1.139  {cut net r8 sits at 1.139 V, 5.1 % of the supply from a rail, over 5 %}
+    garbled 1.19x  {level of cut net r8 is not a number: '1.19x'}
+} {
+    test cut-$name "a cut net fails: $name" -body {
+        failure {sizing::check_cut r8 $level 1.2}
+    } -result $pattern
+}
+
+foreach {name seed} {zero 0 garbled 1x} {
+    test match-seed-$name "a match seed fails: $name" -body {
+        failure {sizing::settings [list -corner tt -match nominal -seed $seed]}
+    } -result "-seed must be an integer of 1 or more, not '$seed'"
+}
+
+# ------------------------------------------------------------------------------
 # Periods
 # ------------------------------------------------------------------------------
 test periods-equal {equal periods give an RMS of 0} -body {

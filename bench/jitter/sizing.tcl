@@ -2,7 +2,7 @@
 # sizing.tcl  Noise source of each loop stage kind from .noise
 # ------------------------------------------------------------------------------
 # tclsh bench/jitter/sizing.tcl [-netlist FILE] [-dir FOLDER] [-out FILE]
-# tclsh bench/jitter/sizing.tcl -match KIND [-window NS]
+# tclsh bench/jitter/sizing.tcl -match KIND [-window NS] [-seed N]
 #
 # Each stage is held in place in the extracted TRO at Length 4, Sensitivity
 # 4, with EN high: a source on its input net sets the trip voltage (where
@@ -22,14 +22,21 @@ namespace eval sizing {
     variable length      4
     variable sensitivity 4
 
-    # Stage of each kind: the net held at the trip voltage and the output.
-    # The sensitive stage is the last of its row, so that the nominal stage
-    # after it is driven well past its own trip: with F3 held, F4 sat near
-    # its trip too and no operating point converged within ten minutes.
+    # Stage of each kind: the net held at the trip voltage, the output and
+    # the net where the match cuts the chain after the stage. The sensitive
+    # stage is the last of its row, so that the nominal stage after it is
+    # driven well past its own trip: with F3 held, F4 sat near its trip too
+    # and no operating point converged within ten minutes.
+    #
+    # With f5 held at the nominal trip, F7 and F8 sit in their linear range
+    # as well. A flip of the chain reaches r7 and r6, whose wires couple
+    # back into f6 (0.15 and 0.90 fF), and the chain then oscillates by
+    # itself in bursts about 8 ns apart. The match therefore holds r8 at its
+    # operating point, in its .noise run as well as in its transient.
     variable stages {
-        nominal   {input f5 output f6}
-        sensitive {input f3 output f4}
-        nand      {input r1 output f0}
+        nominal   {input f5 output f6 cut r8}
+        sensitive {input f3 output f4 cut {}}
+        nand      {input r1 output f0 cut {}}
     }
 
     # Source sample time and the band it covers, in s and Hz. Noise well
@@ -43,6 +50,9 @@ namespace eval sizing {
     # Trip search: a coarse sweep, then one across two of its steps
     variable coarse_step 5e-3
     variable fine_step   1e-4
+
+    # A cut net must sit within this share of the supply from a rail
+    variable cut_margin 0.05
 }
 
 proc sizing::band_high {} {
@@ -58,7 +68,7 @@ proc sizing::settings {arguments} {
     set settings [dict create corner "" process tt vdd 1.2 temp 27 header "" \
         netlist [file join $root build signoff tro netlists tro.spice] \
         dir [file join $root build jitter sizing] \
-        out [file join $root bench jitter sources.tcl] match "" window 1000]
+        out [file join $root bench jitter sources.tcl] match "" window 1000 seed 1]
     set settings [options::parse $arguments $settings]
     set settings [spice::check_condition $settings $::trofreq::processes]
     set match [dict get $settings match]
@@ -68,6 +78,10 @@ proc sizing::settings {arguments} {
     if {![model::positive [dict get $settings window]]} {
         error "-window must be a positive number of ns, not '[dict get $settings window]'"
     }
+    set seed [dict get $settings seed]
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "-seed must be an integer of 1 or more, not '$seed'"
+    }
     return $settings
 }
 
@@ -75,8 +89,9 @@ proc sizing::settings {arguments} {
 # Decks
 # ------------------------------------------------------------------------------
 # Circuit of one kind's deck: the flat TRO at the code, its input net held
-# by vforce at TRIP and a test current iprobe into its output net
-proc sizing::circuit_lines {settings kind body trip} {
+# by vforce at TRIP, a test current iprobe into its output net, and HOLDS,
+# pairs of a net and the level it is held at
+proc sizing::circuit_lines {settings kind body trip {holds {}}} {
     variable stages
     variable length
     variable sensitivity
@@ -89,7 +104,14 @@ proc sizing::circuit_lines {settings kind body trip} {
     set lines [spice::model_lines $settings]
     lappend lines {*}[loop::circuit_lines $body $length $sensitivity "{vdd}"]
     lappend lines "vforce  $input vss dc $trip ac 1"
-    lappend lines "iprobe  vss $output dc 0 ac 0" ""
+    lappend lines "iprobe  vss $output dc 0 ac 0"
+    foreach {net level} $holds {
+        if {![model::number $level]} {
+            error "hold level of net $net must be a number, not '$level'"
+        }
+        lappend lines [format "vhold_%-3s %-4s vss dc %s" $net $net $level]
+    }
+    lappend lines ""
     return $lines
 }
 
@@ -129,7 +151,7 @@ proc sizing::settled_lines {kind} {
 
 # .noise and the two AC runs of one kind: the output noise spectrum, the
 # output impedance seen by iprobe and the stage's gain
-proc sizing::deck {settings kind body trip} {
+proc sizing::deck {settings kind body trip {holds {}}} {
     variable stages
     variable band_low
     variable points
@@ -137,7 +159,7 @@ proc sizing::deck {settings kind body trip} {
     set output [dict get $stages $kind output]
     set sweep "dec $points $band_low [band_high]"
     set lines [list "Noise of the $kind loop stage at its trip point"]
-    lappend lines {*}[circuit_lines $settings $kind $body $trip]
+    lappend lines {*}[circuit_lines $settings $kind $body $trip $holds]
     lappend lines {*}[settled_lines $kind]
     lappend lines "noise v($output) vforce $sweep"
     lappend lines "setplot noise1" "wrdata spectrum.txt onoise_spectrum"
@@ -157,14 +179,15 @@ proc sizing::deck {settings kind body trip} {
 # Transient of one kind held at its trip with its own source only, from 5
 # ns on, at a tenth of the source's sample time: the output's variance, and
 # the part of it in the band from the output's spectrum
-proc sizing::match_deck {settings kind body trip sigma window} {
+proc sizing::match_deck {settings kind body trip sigma window {holds {}}} {
     variable stages
     variable sample
     variable band_low
 
     set output [dict get $stages $kind output]
     set lines [list "Output spread of the $kind loop stage with its noise source"]
-    lappend lines {*}[circuit_lines $settings $kind $body $trip]
+    lappend lines ".options seed=[dict get $settings seed]"
+    lappend lines {*}[circuit_lines $settings $kind $body $trip $holds]
     lappend lines {*}[loop::source_lines [list $output $kind] [dict create $kind $sigma] $sample]
     lappend lines {*}[settled_lines $kind]
     set stop [expr {5 + $window}]
@@ -276,6 +299,31 @@ proc sizing::check_settled {values trip kind} {
     set settled [dict get $values settled]
     if {abs($settled - $trip) > 2e-3} {
         error "the $kind stage settles at $settled V with its input at $trip V, not at its trip point"
+    }
+}
+
+# Operating point of the cut net with the stage at its trip
+proc sizing::cut_deck {settings kind body trip} {
+    set cut [dict get $::sizing::stages $kind cut]
+    set lines [list "Level of net $cut after the $kind loop stage at its trip"]
+    lappend lines {*}[circuit_lines $settings $kind $body $trip]
+    lappend lines ".control" "op" "let x = v(vdd)" "set supply = \"\$&x\""
+    lappend lines "let x = v($cut)" "set level = \"\$&x\""
+    lappend lines "echo \"supply = \$supply\"" "echo \"level = \$level\"" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The cut must lie where the chain has left its linear range, within
+# cut_margin of the supply from a rail, so that holding it changes little
+proc sizing::check_cut {net level supply} {
+    variable cut_margin
+    if {![model::number $level]} {
+        error "level of cut net $net is not a number: '$level'"
+    }
+    set gap [expr {min(abs($level), abs($supply - $level)) / $supply}]
+    if {$gap > $cut_margin} {
+        error [format "cut net %s sits at %.4g V, %.1f %% of the supply from a rail, over %g %%" \
+            $net $level [expr {100 * $gap}] [expr {100 * $cut_margin}]]
     }
 }
 
@@ -393,9 +441,11 @@ proc sizing::main {arguments} {
 }
 
 # The single-stage match: the transient's output variance against the band
-# noise of the table
+# noise of the table, or where the stage has a cut, against the band noise
+# of a .noise run with the same net held
 proc sizing::match {settings kind body} {
     variable sample
+    variable stages
     set table [read_table [dict get $settings out]]
     set sigma [dict get $table sources $kind]
     set expected [dict get $table noise_volts $kind]
@@ -403,7 +453,32 @@ proc sizing::match {settings kind body} {
     set started [clock milliseconds]
     set trip [dict get $table trip_volts $kind]
     set dir [file join [dict get $settings dir] match_$kind]
-    set text [spice::simulate $dir match [match_deck $settings $kind $body $trip $sigma $window]]
+
+    set holds {}
+    set cut [dict get $stages $kind cut]
+    if {$cut ne ""} {
+        set text [spice::simulate $dir cut [cut_deck $settings $kind $body $trip]]
+        set values [spice::measures $text {supply level}]
+        check_supply $values $settings "the $kind cut run"
+        check_cut $cut [dict get $values level] [dict get $values supply]
+        set holds [list $cut [dict get $values level]]
+
+        set names {supply settled total gain}
+        set text [spice::simulate $dir noise [deck $settings $kind $body $trip $holds]]
+        set values [spice::measures $text $names]
+        spice::require $values $names "the $kind noise run with $cut held"
+        check_supply $values $settings "the $kind noise run with $cut held"
+        check_settled $values $trip $kind
+        set held [sized [read_spectrum [file join $dir spectrum.txt]] \
+            [read_spectrum [file join $dir impedance.txt]] $sample]
+        puts [format "%s stage with %s held at %.5g V: .noise %.4g V in the band (table %.4g V), density %.4g A2/Hz (source %.4g)" \
+            $kind $cut [lindex $holds 1] [dict get $held volts] $expected \
+            [dict get $held density] [expr {2 * $sigma ** 2 * [dict get $table sample]}]]
+        set expected [dict get $held volts]
+    }
+
+    set deck [match_deck $settings $kind $body $trip $sigma $window $holds]
+    set text [spice::simulate $dir match $deck]
     set names {supply settled variance share}
     set values [spice::measures $text $names]
     spice::require $values $names "the $kind match run"
@@ -411,9 +486,9 @@ proc sizing::match {settings kind body} {
     check_settled $values $trip $kind
     set band [expr {[dict get $values variance] * [dict get $values share]}]
     set ratio [expr {$band / $expected ** 2}]
-    puts [format "%s stage at %.4f V: transient output %.4g V RMS over %g ns, %.4g V in the band, .noise %.4g V in the band, variance ratio %.3f, %.1f s" \
-        $kind $trip [expr {sqrt([dict get $values variance])}] $window [expr {sqrt($band)}] \
-        $expected $ratio [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "%s stage at %.4f V, seed %d: transient output %.4g V RMS over %g ns, %.4g V in the band, .noise %.4g V in the band, variance ratio %.3f, %.1f s" \
+        $kind $trip [dict get $settings seed] [expr {sqrt([dict get $values variance])}] $window \
+        [expr {sqrt($band)}] $expected $ratio [expr {([clock milliseconds] - $started) / 1000.0}]]
     puts [format "variance_ratio = %.4f" $ratio]
     if {abs($ratio - 1) > 0.2} {
         error "the transient's output variance in the band is [format %.3f $ratio] times the .noise figure, outside 20 %"
