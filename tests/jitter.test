@@ -196,6 +196,11 @@ test match-level {a garbled hold level fails} -body {
     failure {sizing::circuit_lines $matching nominal /nowhere/body.spice 0.62 {r8 1.2x}}
 } -result {hold level of net r8 must be a number, not '1.2x'}
 
+test cut-deck {the cut run reads the nominal stage's cut net at its operating point} -body {
+    set lines [split [sizing::cut_deck $matching nominal /nowhere/body.spice 0.62] \n]
+    list [lindex $lines 0] [lsearch -inline $lines "let x = v(r8)"] [llength [lsearch -all $lines vhold_*]]
+} -result [list "Level of net r8 after the nominal loop stage at its trip" "let x = v(r8)" 0]
+
 # The margin is 5 % of 1.2 V, so 60 mV from either rail
 test cut-inside {a cut net just inside the margin passes at either rail} -body {
     list [sizing::check_cut r8 0.059 1.2] [sizing::check_cut r8 1.141 1.2]

@@ -304,7 +304,8 @@ proc sizing::check_settled {values trip kind} {
 
 # Operating point of the cut net with the stage at its trip
 proc sizing::cut_deck {settings kind body trip} {
-    set cut [dict get $::sizing::stages $kind cut]
+    variable stages
+    set cut [dict get $stages $kind cut]
     set lines [list "Level of net $cut after the $kind loop stage at its trip"]
     lappend lines {*}[circuit_lines $settings $kind $body $trip]
     lappend lines ".control" "op" "let x = v(vdd)" "set supply = \"\$&x\""
