@@ -345,7 +345,7 @@ At the short form's cap a single period scatters with the step, so the model inh
 
 ``bench/tro/track.tcl`` is a command bench of ``signoff/tro.toml`` (cell tro). For each corner it reads that corner's code from ``calibration/codes.tcl``, runs the extracted TRO at the code at 1.08, 1.14, 1.20, 1.26 and 1.32 V at the corner's temperature through ``bench/tro/frequency.tcl``, one run after another in folders of its own, and reads f_path for the same conditions from the path table. Each run takes signoff's header with its supply line set to the run's supply, and the run fails when the supply it finds differs. The bench prints ``margin_min_pct`` and ``margin_max_pct``, the least and greatest margin over the five supplies, which the track_below (min 0) and track_close (max 10, stretch) rows hold. Both figures are signed, so the bench names ``margin_max_pct`` in ``as_printed``. It exits non-zero when the corner has no code, when the code table cannot be read, when a frequency is missing or cannot be read, when signoff's header does not set the supply exactly once, and when ngspice fails.
 
-From commit 8ed22a3 a track run takes the probe period of code (0, 0) from the TRO sweep (``bench/path/tro_codes.csv``), which ran the same probe at all 75 conditions and prints it to the six digits that the probe run itself hands to the cap. The sweep's header names its extracted netlist by checksum, and the bench uses the table only when that file is the one that ``signoff`` extracted and holds the same circuit, comment lines aside, as the netlist the bench runs; otherwise it probes as before. Each run then simulates the code alone, and at tt its frequencies equal those of the probing runs to every printed digit. The table's probe periods at the 25 sign-off conditions equal the probes of the CI run at commit 7725f70 (for example 4.71915 ns at tt, 1.20 V, 27 C). A condition missing from a table that matches fails the bench, and ``tests/track.test`` covers the table's reader and its failures (no checksum, two probe periods for one condition, a period in seconds, a missing column, a short row, a missing file) and the netlist comparison (the same circuit under signoff's comment line, another circuit, another extracted netlist, none).
+From commit 8ed22a3 a track run takes the probe period of code (0, 0) from the TRO sweep (``bench/path/tro_codes.csv``), which ran the same probe at all 75 conditions and prints it to the six digits that the probe run itself hands to the cap. The sweep's header names its extracted netlist by checksum, and the bench uses the table only when that file is the one that ``signoff`` extracted and holds the same circuit, comment lines aside, as the netlist the bench runs; otherwise it probes as before. Each run then simulates the code alone, and at tt its frequencies equal those of the probing runs to every printed digit. The table's probe periods at the 25 sign-off conditions equal the probes of the CI run at commit 7725f70 (for example 4.71915 ns at tt, 1.20 V, 27 C). A condition missing from a table that matches fails the bench, and ``tests/track.test`` covers the table's reader and its failures (no checksum, two probe periods for one condition, a period in seconds, a period of 10 ns or more, which the sweep prints to more digits than the probe run, a missing column, a short row, a missing file) and the netlist comparison (the same circuit under signoff's comment line, another circuit, another extracted netlist, none).
 
 The table gives the bench's figures in the CI run at commit f386189 (design review table, section 4), which equal those of the three earlier CI runs of the same work. Its TRO frequencies, run through signoff's header and netlist, equal the calibration's runs at the same conditions to every printed digit (for example 66.3936 MHz at tt, 1.20 V, 27 C in both), so the two routes agree.
 

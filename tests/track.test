@@ -150,6 +150,7 @@ foreach {name file pattern} {
     garbled    sweep_garbled.csv   {TRO figures: cannot read row 'tt,1.20,27,3,7,76.2532,13.11420,4.7e-9,*' in *}
     no-column  sweep_no_column.csv {TRO figures: no probe_period_ns column in *}
     short-row  sweep_short_row.csv {TRO figures: row '*' has 7 fields, not 13}
+    long-probe sweep_long_probe.csv {TRO figures: cannot read row 'ss,1.08,-40,7,7,20.1000,49.75120,10.12345,*' in *}
     missing    sweep_gone.csv      {TRO figures not found: *sweep_gone.csv}
 } {
     test probes-$name "a sweep table case fails: $name" -body {

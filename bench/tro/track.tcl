@@ -74,10 +74,12 @@ proc track::read_probes {path} {
     if {$sum eq ""} {
         error "TRO figures: no netlist checksum in $path"
     }
+    # The sweep prints ns to five decimals, which are the probe run's own six
+    # digits only between 1 and 10 ns
     set probes [dict create]
     foreach row $rows {
         set probe [dict get $row probe_period_ns]
-        if {![regexp {^[0-9]+\.[0-9]+$} $probe] || $probe <= 0
+        if {![regexp {^[1-9]\.[0-9]{1,5}$} $probe]
             || [catch {table::key [dict get $row process] [dict get $row vdd_v] [dict get $row temp_c]} key]} {
             error "TRO figures: cannot read row '[join [dict values $row] ,]' in $path"
         }
