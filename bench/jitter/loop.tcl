@@ -130,11 +130,11 @@ proc loop::source_lines {stages sources sample {scale 1} {noise trrandom}} {
             error "noise amplitude of stage kind $kind must be a positive number, not '$sigma'"
         }
         set amplitude [format %.6g [expr {$scale * $sigma}]]
-        set hold [format %g $sample]
+        set interval [format %g $sample]
         if {$noise eq "trnoise"} {
-            set function "trnoise($amplitude $hold 0 0)"
+            set function "trnoise($amplitude $interval 0 0)"
         } else {
-            set function "trrandom(2 $hold 0 $amplitude 0)"
+            set function "trrandom(2 $interval 0 $amplitude 0)"
         }
         lappend lines [format "inoise_%-4s %-4s vss dc 0 %s" $net $net $function]
     }
