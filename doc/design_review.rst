@@ -164,7 +164,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - medium
      - The run is timed on the extracted TRO, its step chosen from a noiseless run whose period RMS lies well below 2 ps, its period count capped to the budget, and it prints the count and the uncertainty of the RMS.
      - The noiseless run and the timed run, recorded in the datasheet (jitter work).
-     - built: the jitter bench (``bench/jitter/jitter.tcl``) in ``signoff/tro.toml`` at tt at a 10 ps cap (``minutes`` 30); the same run without noise shows 0.061 ps over 50 periods against 2.376 ps over the long form's 200 periods (four seeded runs of 50, pooled), and the hand estimate from the ``.noise`` sizing gives 2.368 ps (Nonaring cell sheet, section 7.6). The row misses its 2 ps and is listed (``nonaring:spec:jitter``). The single-stage match of the sizing holds at the sensitive stage (1.047 in variance, 1.003 seeded at commit 0b72628) and, with r8 held, at the nominal stage (1.010 at commit 0b72628); its earlier miss at the nominal stage by a factor of 54 came from the chain after the held stage oscillating through the return wires (Nonaring cell sheet, section 7.6.1). The NAND stage, matched for the first time, reads 1.240 and 1.278 at two seeds, just outside the 20 %, which is listed (``nonaring:case:jitter_match``). Two unseeded runs with ``trnoise`` sources of the same sizing pool to 2.550 ps (uncertainty 0.181 ps) over 100 periods, within one combined uncertainty of the long form (section 7.6.3). CI ran ten periods in the run at commit 57b217d (the bench 530 s, CI 3,542 s), six from commit 7a2fac3 (249 s and 2.5536 ps, uncertainty 0.81 ps, in the run at commit 78fd233, whose 2,127 s set the count) and nine from commit 960f431, the most within the 40-minute design budget (2.4952 ps, uncertainty 0.62 ps, in the run at commit 960f431; section 4). The cost was 2.1 to 2.9 s of one core a simulated nanosecond before the machine was started again (3.2 to 3.9 s/ns after it), so the plan's 200 periods would take about 6,900 core-seconds in one run at 2.6 s/ns.
+     - built: the jitter bench (``bench/jitter/jitter.tcl``) in ``signoff/tro.toml`` at tt at a 10 ps cap (``minutes`` 30); the same run without noise shows 0.061 ps over 50 periods against 2.376 ps over the long form's 200 periods (four seeded runs of 50, pooled), and the hand estimate from the ``.noise`` sizing gives 2.368 ps (Nonaring cell sheet, section 7.6). The row misses its 2 ps and is listed (``nonaring:spec:jitter``). The single-stage match of the sizing holds at the sensitive stage (1.047 in variance, 1.003 seeded at commit 0b72628) and, with r8 held, at the nominal stage (1.010 over 300 ns at commit 0b72628, 1.037 over 1,000 ns at commit 7103275); its earlier miss at the nominal stage by a factor of 54 came from the chain after the held stage oscillating through the return wires (Nonaring cell sheet, section 7.6.1). The NAND stage, matched for the first time, reads 1.240 and 1.278 at two seeds, just outside the 20 %, and 1.017 with the source at half its amplitude, which is listed (``nonaring:case:jitter_match``). Two unseeded runs with ``trnoise`` sources of the same sizing pool to 2.550 ps (uncertainty 0.181 ps) over 100 periods, within one combined uncertainty of the long form (section 7.6.3). CI ran ten periods in the run at commit 57b217d (the bench 530 s, CI 3,542 s), six from commit 7a2fac3 (249 s and 2.5536 ps, uncertainty 0.81 ps, in the run at commit 78fd233, whose 2,127 s set the count) and nine from commit 960f431, the most within the 40-minute design budget (2.4952 ps, uncertainty 0.62 ps, in the run at commit 960f431; section 4). The cost was 2.1 to 2.9 s of one core a simulated nanosecond before the machine was started again (3.2 to 3.9 s/ns after it), so the plan's 200 periods would take about 6,900 core-seconds in one run at 2.6 s/ns.
 
 2 Cases from the second reading of the plan
 ===========================================
