@@ -122,7 +122,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - ``bench/span.spice`` runs the four codes (Length 0 and 7 at Sensitivity 0 and 7) with the windows, step cap and crossings of the length bench, whose ``min_step_pct`` stays; the fault runs the span bench only.
      - The span bench and the ``undersized_tristate`` fault entry in ``signoff run``, and the timed CI run on two cores with the extracted TRO (section 4).
-     - built: in the CI run at commit 59b0cd5 on two cores the fault's span runs took 743 core-seconds (five runs of four codes) against 2,222 for the length runs it made at commit 77e553d, and the whole run took 2,195 s (36.6 minutes, section 4). With the track and jitter runs CI passed 60 minutes (commit 6d76fca, section 4), so from commit ab331b8 to commit fc86a24 the fault was judged on ``delay_ratio``, a departure from the plan's section 9.3. From commit 7725f70 it is judged on the span row again, first among the fault entries so that its five span runs on one core run beside the other faults; its part of the fault stage took 472 s at commit 7725f70 and 411 s at commit 8ed22a3, whose span bench needs no retry at ss (section 4.4)
+     - built: in the CI run at commit 59b0cd5 on two cores the fault's span runs took 743 core-seconds (five runs of four codes) against 2,222 for the length runs it made at commit 77e553d, and the whole run took 2,195 s (36.6 minutes, section 4). With the track and jitter runs CI passed 60 minutes (commit 6d76fca, section 4), so from commit ab331b8 to commit fc86a24 the fault was judged on ``delay_ratio``, a departure from the plan's section 9.3. From commit 7725f70 it is judged on the span row again, first among the fault entries so that its five span runs on one core run beside the other faults; its part of the fault stage took 472 s at commit 7725f70, and 411 and 404 s at commits 8ed22a3 and fadb729, whose span bench needs no retry at ss (section 4.4)
    * - DR-14
      - The short form caps the step at T0 / 25 and reads absolute frequencies 2 to 6.5 % low, so a track or calibration figure taken so could pass a TRO that crosses its path.
      - high
@@ -146,7 +146,7 @@ The third part, written before the TRO layout, adds DR-13 to DR-20. Only DR-13 a
      - high
      - The lock names ``span.span`` (limit unchanged, min 2.0); the project's copy of the limits matches it. Cuts are made only by measured means that drop no code, corner or row, and an over-run is listed.
      - The lock check of ``signoff run`` (``signoff lock``), and the timed CI run on two cores with the extracted TRO (section 4); the 25 track runs are counted when the track bench exists.
-     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget. With the jitter run as well, CI took 3,542 s (59.0 minutes) at commit 57b217d, within the limit by 58 s; the over-run was listed (``nonaring:budget:ci_time``). With the cuts of commits ab331b8 and 7a2fac3 (track, mc and jitter windows ending nearer their last crossing with the same crossings, no operating point before the first transient, six jitter periods, and the undersized_tristate fault judged on ``delay_ratio``), the clean CI run at commit 78fd233 took 2,127 s (35.5 minutes), within the 40-minute design budget, so the item is removed. The later runs at commits 960f431 and 486a25a, with three more jitter periods, ran on a slower machine and do not test the budget (section 4); by the run at 78fd233 the three periods add about 84 s of one core
+     - built: the lock check passes in the CI run at commit 59b0cd5 (2 of 2 items), whose span row reads ``span.span``. With the 25 track runs three CI runs of the same work, on commits that did not land (section 4), took 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) on two cores, the track runs adding about 856 s to the spec stage, which is within the 60-minute limit and over the 40-minute design budget. With the jitter run as well, CI took 3,542 s (59.0 minutes) at commit 57b217d, within the limit by 58 s; the over-run was listed (``nonaring:budget:ci_time``). With the cuts of commits ab331b8 and 7a2fac3 (track, mc and jitter windows ending nearer their last crossing with the same crossings, no operating point before the first transient, six jitter periods, and the undersized_tristate fault judged on ``delay_ratio``), the clean CI run at commit 78fd233 took 2,127 s (35.5 minutes), within the 40-minute design budget, so the item is removed. The later runs at commits 960f431 and 486a25a, with three more jitter periods, ran on a slower machine and do not test the budget (section 4); by the run at 78fd233 the three periods add about 84 s of one core. With the undersized_tristate fault judged on the span row again and the cuts of section 4.4, CI took 2,480 s (41.3 minutes) at commit fadb729 on a machine with nothing else running, over the design budget; the over-run is listed again (``nonaring:budget:ci_time``)
    * - DR-18
      - Codes lie about 1.8 % apart, so a calibrated code can keep a least margin smaller than the chain's own error (0.1 % accurate step, 0.2 % path table and bisection) and run above its path while track_below passes.
      - high
@@ -379,6 +379,26 @@ Each clean CI run below was made on a fresh clone of main beside a copy of the s
      - 3679 s (61.3 minutes)
      - 636 tests and the same signoff set as at 960f431, whose code it keeps (it changes only documents and ``signoff/pending``): drc 264 s, spec 3,457 s, of which the jitter run 510 s of one core (156.2 ns at 3.27 s/ns), faults 141 s; ``make path-table``, ``make path-depth`` and ``make calibration-check``; the only other run was ``tclsh tests/crossings.test`` on another core early in the run. The machine was still slower than at 78fd233: the jitter run's 3.27 s/ns against 2.13 s/ns, and the Monte Carlo deck of sample 1 at tt took 14.6 s on a free core just after the run against about 9.2 s a sample there, so the time is not held against the 60-minute limit. Its figures are those of the run at 960f431 (span 2.3084 at sf, track_close 17.429 % at ss, mismatch 0.0037456, jitter 2.4952 ps over nine periods)
      - SIGNOFF PASS
+   * - ``.ci/run`` at commit 7725f70
+     - 2
+     - 3370 s (56.2 minutes)
+     - 636 tests and the same signoff set as at fc86a24 with the undersized_tristate fault judged on the span row again: drc 207 s, spec 2,738 s, faults 559 s, the path table's point 330 s beside the spec; ``make path-depth`` and ``make calibration-check``. Single benches run by hand on up to four other cores and two jitter studies on two more loaded the machine throughout, so the time is that of a loaded machine (section 4.4). The fault is caught at every corner (span at Sensitivity 7 of 1.9268 to 1.9531, Nonaring cell sheet, section 7.4); the other figures are those of the run at 960f431 (span 2.3084 at sf, track_close 17.429 % at ss, jitter 2.4952 ps over nine periods)
+     - SIGNOFF PASS
+   * - ``.ci/run`` at commit 8ed22a3
+     - 2
+     - 2560 s (42.7 minutes)
+     - 672 tests and the same signoff set with the cuts of section 4.4: drc 97 s, spec 2,083 s, faults 412 s, the path table's point 284 s in the fault stage; ``make path-depth``, ``make calibration-check`` and ``tclsh bench/tro/fault_span.tcl``. Two jitter studies ran on two other cores. Every figure equals the run at 7725f70 except the standby currents and the mismatch figure, within 2.5e-5 and 7e-6 of their values
+     - SIGNOFF PASS
+   * - ``.ci/run`` at commit be9ae17
+     - 2
+     - stopped after about 1,310 s, in the spec stage, so that the run below had the machine to itself
+     - 687 tests, with the jitter work of commits ab54bd2 to 7103275 merged; two jitter studies ran on two other cores for about its first 20 minutes
+     - none
+   * - ``.ci/run`` at commit fadb729
+     - 2
+     - 2480 s (41.3 minutes)
+     - 688 tests and the same signoff set as at 8ed22a3 with the jitter work merged and the standby bench's plain Newton try kept: drc 15 s, spec 2,018 s, of which the jitter run 418 s of one core, faults 404 s, the path table's point 352 s in the fault stage; ``make path-depth``, ``make calibration-check`` and ``tclsh bench/tro/fault_span.tcl`` (caught at every corner, 1.9268 to 1.9531). Nothing else ran on the machine. Every figure equals the run at 7725f70 except the mismatch figure, within 7e-6 of its value; jitter 2.4952 ps over nine periods
+     - SIGNOFF PASS
 
 Three earlier runs of the same work, on commits of a session that was cut off before they landed, passed with SIGNOFF PASS in 2,721, 2,802 and 2,919 s (45.4 to 48.7 minutes) with nothing else on cores 0 and 1. Their commits do not exist on main; commit f386189 holds the same files. Every open item of these runs stands in ``signoff/pending``. SIGNOFF PASS means that every check of ``signoff`` passed; the project's own rows in ``signoff/pending`` (the stretch rows, the loop standby budget, the jitter sizing's match, the crossings and the second release) remain open, so no release is cut.
 
@@ -575,7 +595,7 @@ At ss the fault's (7, 0) window (Sensitivity 7, Length 0) was too short for the 
 4.4 Cost of a CI run with the span fault
 ----------------------------------------
 
-With the ``undersized_tristate`` fault judged on the span row again, ``.ci/run`` was run on a clean clone at commit 7725f70, before the cuts below, and at commit 8ed22a3, after them, each with ``taskset -c 0,1 env CI=true HOME=<empty> bash .ci/run`` beside a copy of the shared folder. Other cores of the machine were busy in both: at 7725f70 with single benches run by hand on up to four cores and two jitter studies on two more, at 8ed22a3 with the two jitter studies alone. A core is slower when the others run, so the two runs are not equally loaded, and neither is the idle machine of the run at commit fc86a24 (1,947 s without the span fault). The seconds of a bench run are those from the birth to the last write of its ngspice log (``run.log``, or ``command.log`` for a command bench), summed over its corners; a fault's are those of its folder's first and last file. The table gives where the time goes.
+With the ``undersized_tristate`` fault judged on the span row again, ``.ci/run`` was run on a clean clone at commit 7725f70, before the cuts below, and at commits 8ed22a3 and fadb729, after them, each with ``taskset -c 0,1 env CI=true HOME=<empty> bash .ci/run`` beside a copy of the shared folder. Other cores of the machine were busy in the first two: at 7725f70 with single benches run by hand on up to four cores and two jitter studies on two more, at 8ed22a3 with the two jitter studies alone. Nothing else ran during the run at fadb729, which adds only the jitter work of section 7.6 of the cell sheet and its pending rows. The spec stages of the runs at 8ed22a3 and fadb729 took 4,040 and 3,915 core-seconds, so the two jitter studies slowed the CI cores by a few percent at most. The idle machine of the run at commit fc86a24 (1,947 s without the span fault) was faster again, so its time is not set against these. The seconds of a bench run are those from the birth to the last write of its ngspice log (``run.log``, or ``command.log`` for a command bench), summed over its corners; a fault's are those of its folder's first and last file. The table gives where the time goes.
 
 .. list-table::
    :header-rows: 1
@@ -583,65 +603,85 @@ With the ``undersized_tristate`` fault judged on the span row again, ``.ci/run``
    * - Part
      - 7725f70
      - 8ed22a3
+     - fadb729
    * - tests, build and ``make check``, before signoff (wall)
      - 33 s, 39 s
      - 27 s, 38 s
+     - 26 s, 31 s
    * - drc, lvs, pex (signoff's own times, beside the spec)
      - 207 s, 15 s, 15 s
      - 97 s, 8 s, 8 s
+     - 15 s, 10 s, 10 s
    * - span, tt / ss / ff / sf / fs (core-seconds)
      - 179 / 176 / 151 / 145 / 66 (717)
      - 80 / 80 / 76 / 73 / 71 (380)
+     - 59 / 66 / 59 / 67 / 60 (311)
    * - length
      - 200 / 211 / 195 / 218 / 186 (1,010)
      - 167 / 166 / 169 / 190 / 177 (869)
+     - 171 / 178 / 158 / 169 / 162 (838)
    * - sensitivity
      - 132 / 145 / 146 / 159 / 144 (726)
      - 111 / 120 / 121 / 133 / 121 (606)
+     - 108 / 117 / 113 / 118 / 108 (564)
    * - startup
      - 34 / 33 / 39 / 48 / 39 (193)
      - 31 / 27 / 34 / 33 / 32 (157)
+     - 27 / 28 / 30 / 31 / 29 (145)
    * - current
      - 14 / 13 / 16 / 20 / 15 (78)
      - 10 / 10 / 11 / 12 / 10 (53)
+     - 10 / 10 / 11 / 11 / 11 (53)
    * - standby
      - 8 / 20 / 9 / 9 / 7 (53)
      - 5 / 18 / 5 / 5 / 6 (39)
+     - 6 / 19 / 7 / 8 / 8 (48)
    * - mc, 30 samples at tt
      - 12 to 28 a sample (457)
      - 10 to 18 a sample (378)
+     - 10 to 18 a sample (396)
    * - track, five supplies a corner
      - 316 / 333 / 305 / 307 / 307 (1,568)
      - 203 / 209 / 185 / 191 / 190 (978)
+     - 198 / 204 / 191 / 199 / 189 (981)
    * - jitter, nine periods at tt
      - 443
+     - 418
      - 418
    * - cell benches (tristate, ring, pair, pair_select, strip, decoder, buffer)
      - 168
      - 162
+     - 161
    * - spec stage (signoff's time, wall)
      - 2,738 s (5,413 core-seconds)
      - 2,083 s (4,040 core-seconds)
+     - 2,018 s (3,915 core-seconds)
    * - ``undersized_tristate``: copy, build, extraction and five span runs
      - 472 s (span runs 90 / 113 / 88 / 82 / 89)
      - 411 s (span runs 104 / 73 / 107 / 57 / 59)
+     - 404 s (span runs 117 / 77 / 75 / 62 / 61)
    * - the other five faults, their times summed
      - 153 s
      - 241 s
+     - 271 s
    * - fault stage (signoff's time, wall)
      - 559 s
      - 412 s
+     - 404 s
    * - path table point, one core
      - 330 s, beside the spec stage
      - 284 s, in the fault stage
+     - 352 s, in the fault stage
    * - path depth and code table checks
+     - under 1 s
      - under 1 s
      - under 1 s
    * - whole run
      - 3,370 s (56.2 minutes)
      - 2,560 s (42.7 minutes)
+     - 2,480 s (41.3 minutes)
 
-The cuts between the two runs keep every code, corner, row, fault, mismatch sample and jitter period, and every figure that signoff records is the same to its last digit except the standby currents and the mismatch figure, which moved by at most 2.5e-5 and 7e-6 of their values (Nonaring cell sheet, section 7.2). They are:
+The cuts keep every code, corner, row, fault, mismatch sample and jitter period. Every figure that signoff records in the run at fadb729 (``spec/values.csv``) equals that of the run at 7725f70 to its last digit, except the mismatch figure, which moved by 7e-6 of its value through one sample (Nonaring cell sheet, section 7.2); in the run at 8ed22a3 the standby currents moved too, by up to 2.5e-5, and from commit 0b486a8 the standby bench keeps ngspice's plain Newton try. The cuts are:
 
 * The track bench takes the probe period of code (0, 0) from the TRO sweep of the same netlist and runs the code alone, two transients fewer in each of its 25 runs; at tt, 1.08 V the simulated time fell from 108.4 to 56.3 ns with the same frequencies to every printed digit (Nonaring TRO calibration, section 7).
 * The windows of the length, sensitivity and span benches follow the period measured at the code before, scaled by the cell model; the length bench at tt simulates 551 ns instead of 615 and the sensitivity bench 382 instead of 398, with the same frequencies. The probes of these benches and of the startup bench run 20 ns instead of 30 at 1.2 V and above, and the mc window ends at 33.2 ns instead of 36.2.
@@ -650,3 +690,5 @@ The cuts between the two runs keep every code, corner, row, fault, mismatch samp
 * ``undersized_tristate`` is the first fault entry, so its span runs start with the fault stage, and the path table's point runs in that stage on the core that the other faults leave idle, not beside the spec stage.
 
 Three other cuts were weighed and not made. Stepping the codes of the length and sensitivity benches inside one transient with EN-low gaps saves each code's operating point, now 240 Newton iterations, but each gap must last until the longest loop has settled, about half a period of the code before it, which at the short form's cap of T0 / 25 and the 6.8 iterations a time point that the span bench shows (ngspice's ``rusage``, tt) costs about as much; it would also start each code from the end of a gap instead of its operating point, which moves the figures. The span bench's four codes and the sensitivity bench's two Length 7 end codes are run again by the length bench at the same cap, about a quarter of those three benches' runs, but signoff runs each bench on its own and holds each row to its own bench's print, so sharing them would need a cache between benches. A faster solver cannot help much, because the span bench at tt spends 58.7 of its 67.3 s loading the PSP devices and 7 s in factor and solve, as the KLU trial of section 4.1 found.
+
+The run at fadb729 took 2,480 s (41.3 minutes), over the 32 minutes that would leave release 2's eight (DR-23) inside the 40-minute design budget, and over the design budget itself; the 60-minute limit holds. What is left is the spec stage's 3,915 core-seconds on two cores, of which the track bench's 25 runs at the accurate step take 981, the length bench 838, the sensitivity bench 564, the jitter run 418 and the 30 mismatch samples 396, and the fault stage's 404 s, in which signoff makes the fault's five span runs one after another on one core. The budget is listed in ``signoff/pending`` (``nonaring:budget:ci_time``).
