@@ -10,11 +10,12 @@ TRO span
 * code's own period would move the figure away from the length bench. Each
 * code's window follows the cell model from a measured period, as in the
 * length bench. Length 0 at Sensitivity 7 counts a sensitive cell as six
-* nominal ones, because the undersized_tristate fault runs this bench alone
-* and its sensitive cell took 5.3 to 5.4 delays at tt and ss in the CI run at
-* 7725f70; six keeps that code to one window there. Length 7 is estimated
-* from Length 0 at Sensitivity 0 with a whole period of spare, as the model
-* reads up to 9 % short over seven Length codes.
+* nominal ones, because the undersized_tristate fault runs this bench alone:
+* in the CI run at 7725f70 its (7, 0) code ran 4.7 and 5.3 times as long as
+* (0, 0) at tt and ss, and six gives 5.2, so the window of 2.85 estimated
+* periods is 2.80 real ones at ss against the 2.52 that its crossings need.
+* Length 7 is estimated from Length 0 at Sensitivity 0 with a whole period
+* of spare, as the model reads up to 9 % short over seven Length codes.
 
 .param step_div = 25
 .param settle   = 1
