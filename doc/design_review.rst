@@ -684,10 +684,10 @@ With the ``undersized_tristate`` fault judged on the span row again, ``.ci/run``
 The cuts keep every code, corner, row, fault, mismatch sample and jitter period. Every figure that signoff records in the run at fadb729 (``spec/values.csv``) equals that of the run at 7725f70 to its last digit, except the mismatch figure, which moved by 7e-6 of its value through one sample (Nonaring cell sheet, section 7.2); in the run at 8ed22a3 the standby currents moved too, by up to 2.5e-5, and from commit 0b486a8 the standby bench keeps ngspice's plain Newton try. The cuts are:
 
 * The track bench takes the probe period of code (0, 0) from the TRO sweep of the same netlist and runs the code alone, two transients fewer in each of its 25 runs; at tt, 1.08 V the simulated time fell from 108.4 to 56.3 ns with the same frequencies to every printed digit (Nonaring TRO calibration, section 7).
-* The windows of the length, sensitivity and span benches follow the period measured at the code before, scaled by the cell model; the length bench at tt simulates 551 ns instead of 615 and the sensitivity bench 382 instead of 398, with the same frequencies. The probes of these benches and of the startup bench run 20 ns instead of 30 at 1.2 V and above, and the mc window ends at 33.2 ns instead of 36.2.
-* The TRO decks skip ngspice's plain Newton try, which failed at every operating point seen and cost 101 of its 341 iterations.
+* The windows of the length, sensitivity and span benches follow the period measured at the code before, scaled by the cell model; the probes of these benches and of the startup bench run 20 ns instead of 30 at 1.2 V and above, and the mc window ends at 33.2 ns instead of 36.2. At tt the span bench simulates 194.5 ns instead of 201.1, the length bench 540.6 instead of 614.9, the sensitivity bench 372.0 instead of 398.0 and the startup bench 71.4 instead of 81.4 (runs at fadb729 and 7725f70), with the same frequencies.
+* The TRO's transient decks skip ngspice's plain Newton try, which failed at every operating point seen and cost 101 of its 341 iterations.
 * The span bench counts a sensitive cell as six nominal ones in its first Sensitivity 7 window, so the fault's span run at ss needs no retry (73 s against 113 s).
-* ``undersized_tristate`` is the first fault entry, so its span runs start with the fault stage, and the path table's point runs in that stage on the core that the other faults leave idle, not beside the spec stage.
+* ``undersized_tristate`` is the first fault entry, so its span runs start with the fault stage, and the path table's point runs in that stage beside the faults, not beside the spec stage.
 
 Three other cuts were weighed and not made. Stepping the codes of the length and sensitivity benches inside one transient with EN-low gaps saves each code's operating point, now 240 Newton iterations, but each gap must last until the longest loop has settled, about half a period of the code before it, which at the short form's cap of T0 / 25 and the 6.8 iterations a time point that the span bench shows (ngspice's ``rusage``, tt) costs about as much; it would also start each code from the end of a gap instead of its operating point, which moves the figures. The span bench's four codes and the sensitivity bench's two Length 7 end codes are run again by the length bench at the same cap, about a quarter of those three benches' runs, but signoff runs each bench on its own and holds each row to its own bench's print, so sharing them would need a cache between benches. A faster solver cannot help much, because the span bench at tt spends 58.7 of its 67.3 s loading the PSP devices and 7 s in factor and solve, as the KLU trial of section 4.1 found.
 
