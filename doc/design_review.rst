@@ -184,7 +184,7 @@ A second reading of the plan and the specification raised four cases, numbered h
    * - C-1
      - A Length step from 0 to 7 with EN high can leave three edges in the 23-stage loop (spaced 14, 4 and 5 stages), so CLK runs near 450 MHz instead of 152 MHz and lies above the path.
      - high
-     - LEN and SEN change only while EN is low, and EN stays low until the longest loop has settled. Benches step codes only with EN low.
+     - LEN and SEN change only while EN is low, and EN stays low until the longest loop has settled. EN is also held low while VDD ramps up. Benches step codes only with EN low.
      - ``tclsh bench/loop/code_step.tcl`` ran the schematic loop (start-up NAND, eleven delay pairs, ideal code sources) at tt, 1.20 V, 27 C, with SENS low and the stacked sensitive tri-state that was drawn before the sensitivity study, which loads each node more than the present one. Started at Length 7 it ran at 123.6 MHz. After a live step from Length 0 to 7 at four phases 1.05 ns apart, it ran at 375.1 MHz and 376.0 MHz at two of them (three edges) and at 123.6 MHz at the other two. With EN held low across the step it ran at 123.6 MHz.
      - built: every TRO bench (span, length, sensitivity, startup, current, standby and mc in ``bench/``) sets its codes between transients, and each transient starts from the operating point with EN low, which is the settled state of every loop (Nonaring cell sheet, section 7.2)
    * - C-2
